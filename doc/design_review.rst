@@ -1,0 +1,161 @@
+.. ------------------------------------------------------------------
+.. design_review.rst     review findings and their coverage
+.. ------------------------------------------------------------------
+
+=========================
+lovresidue design review
+=========================
+
+1. Plan review
+==============
+
+The plan was broken by working concrete cases through it by hand and with
+small behavioural loop models. No circuit had been simulated at that point.
+Each finding below is fixed in the plan and in the design, and the table
+names the bench, row or test that covers it. A covering run marked later
+belongs to a part that is not built yet, and its row stands in
+signoff/pending until then.
+
+.. list-table:: Plan findings
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model's gain took the top-plate attenuation from the DAC alone,
+       so the amplifier's gates on the top plates were missed and the model
+       gain came out 1.5 to 4% high.
+     - serious
+     - b0 to b3 come from one charge-domain run of cdac, resamp and the
+       load together, stepped through codes and PN.
+     - model_agreement (stage bench); later, with the model
+   * - R2
+     - The noise deck had no operating point in phi2, because the top
+       plates touch only capacitors and open switches.
+     - serious
+     - The top plates are held at vcma through noiseless 10 Mohm resistors
+       and the deck prints its operating point.
+     - noise bench (op_topp, op_outp, op_vcma)
+   * - R3
+     - The worst settling step is a full residue of one sign held on the
+       next stage followed by a full residue of the other, about 0.53 V,
+       which needs 7 time constants.
+     - serious
+     - 7 tau budget, next-stage switch of 100 ohm at most, DAC start within
+       2.5 ns, and a settling bench that drives both orders.
+     - settling (both orders, slow_cold and slow_hot)
+   * - R4
+     - The amplifier stack needed 1.14 V at slow_hot, and the falling-side
+       tail entered triode at every residue.
+     - serious
+     - RL near 500 ohm, Rs near 175 ohm, tail Vdsat near 0.15 V, vcma 50 mV
+       above the tail's edge.
+     - stage (nonlinearity, function_corners) at slow_hot
+   * - R5
+     - The planned ladder fault (taps k and 7-k exchanged) only swapped two
+       comparators and failed no row.
+     - serious
+     - The fault exchanges tap1 and tap3.
+     - fault ladder_tap_swap against comparator_offset
+   * - R6
+     - A silent gain-error estimator (DC or small input) read as lock.
+     - serious
+     - Windows are accepted only with enough conversions near each probe,
+       2^18-conversion windows, several accepted windows for lock.
+     - logic_bench; later, with the logic
+   * - R7
+     - The two loops were budgeted separately although they are coupled,
+       and the first steps gave 59.7 dB.
+     - serious
+     - alpha1 steps 2^-18 then 2^-21, alpha3 step 2^-19.
+     - calibration (sndr_calibrated); later, with the model
+   * - R8
+     - A 2% nonlinearity read as 5% cubic compression does not support
+       64 dB once comparator offsets push residues beyond the probes.
+     - serious
+     - Design for 3% compression and 30 mV comparator offset (3 sigma).
+     - nonlinearity, comparator_offset; calibration later
+   * - R9
+     - Comparator 6 ran its input pair near cut-off at slow_cold.
+     - serious
+     - Capacitive front end sampling on phi1e, stepping to the taps in phi2,
+       so one pair sees x minus its threshold at vcma.
+     - comparator (offset_mv and all six offsets)
+   * - R10
+     - The noise factor left out the split tails.
+     - serious
+     - F includes the tails and Rs falls to 175 ohm.
+     - noise at fast_hot
+   * - R11
+     - The sign of G was not stated.
+     - minor
+     - The pair inverts and outp is the drain under topp, so G is positive.
+     - stage (gain_error_pct)
+   * - R12
+     - Aperture skew between comparators and DAC was underestimated.
+     - minor
+     - Removed by the shared phi1e sampling edge (R9).
+     - sine (residue_peak at 19.375 MHz)
+   * - R13
+     - One tail per side gives nearer 5 mV amplifier offset (3 sigma).
+     - minor
+     - Taken into the range budget.
+     - stage (residue_peak); model offsets later
+   * - R14
+     - dout wrapped at x = +1.
+     - minor
+     - dout saturates.
+     - logic_bench overrange case; later, with the logic
+   * - R15
+     - The comparator bench could print only comparator 6.
+     - minor
+     - One slow ramp across all six thresholds.
+     - comparator (offset1_mv to offset6_mv)
+   * - R16
+     - The whole-stage run time was never measured.
+     - minor
+     - A 4-conversion run is timed before bench lengths are set.
+     - README, Section 4
+
+2. Second review
+================
+
+A second reading of the plan and specification found the cases below.
+
+.. list-table:: Second-review cases
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the loop locked, a long DC input leaves the gain-error sign
+       following the PN bit. alpha1 random-walks with a net drift of the
+       LFSR's one surplus bit per period, about 1.2% gain error after
+       10 s, while locked stays high.
+     - serious
+     - alpha1 and alpha3 are committed only from accepted windows (or
+       restored to the last accepted window's values), and logic_bench
+       gets a case of lock, long DC input, then signal.
+     - logic_bench; later, with the logic (pending)
+   * - S2
+     - At slow_cold the constant-gm tail falls and the amplifier's cubic
+       compression rises past the 3% target.
+     - serious
+     - See Section 3.
+     - stage (nonlinearity) at slow_cold
+   * - S3
+     - The backend's latency is undefined, so a pipelined backend returning
+       its code several clocks after therm pairs the residue with the wrong
+       sub-ADC code and PN bit.
+     - serious
+     - A static latency parameter delays therm and the PN bit together,
+       and logic_bench runs latencies of zero and several clocks.
+     - logic_bench; later, with the logic (pending)

@@ -1,0 +1,92 @@
+.. ------------------------------------------------------------------
+.. failures.rst     design failures met while building
+.. ------------------------------------------------------------------
+
+==========================
+lovresidue design failures
+==========================
+
+Each note gives what failed, its cause and its fix. Figures come from
+schematic block runs at the corner named.
+
+1. Residue amplifier
+====================
+
+1.1 Gain low at slow_hot
+   With the bias core and pair at 0.13 um, gm times the bias resistor
+   ranged 1.04 to 1.27 over the corners (moderate inversion and short
+   channel), and the best-fit gain fell to 1.84 at slow_hot, an 11% stage
+   gain error. The pair, core and replica moved to 0.2 um and the pair
+   widened to 100 um, which gave A between 2.01 and 2.17.
+
+1.2 Tails below saturation at rest
+   The first replica drop of 0.12 V left the tail's Vds under its Vdsat. The
+   replica resistor was lengthened and the tail widened, which left 45 mV or
+   more at the worst output.
+
+1.3 Second operating point from a blended bias
+   An rppd across the bias core's diode, meant to flatten the current at
+   slow_cold, created a second stable state with a 0.06 to 0.16 mA tail at
+   the slow corners. It was dropped, and the currents were raised instead
+   (0.46 mA tail at slow_cold, 2.8% compression).
+
+1.4 Noise deck pulled off its operating point
+   1 Gohm resistors holding the gates at vcma let gate leakage pull them
+   59 mV low, and their own noise dominated. The holding resistors became
+   noiseless (noisy=0), and the output noise is taken on the next stage's
+   capacitors, where it is sampled.
+
+1.5 Start-up fault recovered by leakage
+   Without its start-up device the bias still started on both supply ramps,
+   and after the kick it recovered within 12 us. The kick case is now read
+   about 4 us after the kick, which still shows a real recovery in about
+   15 ns. At fast_hot leakage restarts the bias within 0.9 us, so the fault
+   is caught at the other three corners only.
+
+1.6 Settling too slow for the 10 ns row
+   The first cut (RL 500 ohm, 0.74 mA tail) had a time constant near
+   0.85 ns with an ideal 100 ohm load switch, 6.0 ns to settle a 0.59 V step
+   to 0.5 mV at slow_cold, which left too little of the 10 ns for a DAC that
+   starts up to 2.5 ns late. RL fell to 410 ohm and the tails grew 25% to
+   keep I RL, and Rs fell to 133 ohm to hold the gain. The same step now
+   settles in 5.1 ns at slow_cold and 4.9 ns at slow_hot.
+
+1.7 Top-plate attenuation lower than planned
+   A differential AC run gave G = 1.86 at slow_hot, because the pair's gate
+   and Miller capacitance bring a near 0.91 rather than 0.95. Rs was
+   shortened so that A rose 3.5%, which centres G within 5% of 2 at every
+   corner.
+
+1.8 Replica off the pair's current density
+   More tail current in the same pair raised its Vgs against the replica,
+   which would have moved vcma. The replica device was narrowed to 6 um to
+   keep the pair's current density.
+
+2. Bench environment
+====================
+
+2.1 Next-stage switch far above 100 ohm
+   A 12u/12u transmission gate measured 1.1 kohm at 0.70 V and 11.7 kohm at
+   0.55 V at slow_cold (1.08 V), because neither device has overdrive near
+   mid-supply. The amplifier then took 14 to 16 ns to settle at the slow
+   corners. The gate became a PMOS-heavy 64u/160u pair, which measures
+   85 ohm at 0.70 V and 40 ohm at 0.80 V at slow_cold and 63 ohm at 0.70 V
+   at slow_hot. The amplifier's outputs stay between about 0.65 and 1.0 V,
+   where it is at most 100 ohm at every corner.
+
+2.2 Held residue changed by the next stage's own switch
+   With the transmission gate alone, opening it dumped signal-dependent
+   channel charge on the 1.2 pF capacitors, which raised the held residue by
+   11% of its value and read as a 10% gain error. The next stage now samples
+   on its bottom plates, which open 0.2 ns before the gates, and the held
+   residue is read across each capacitor.
+
+2.3 Memory of the previous residue through the pair's Cgd
+   The next stage first closed its switches when clk fell, before this
+   stage's top plates had sampled, so the held previous residue swung the
+   amplifier's outputs and the pair's gate-drain capacitance carried 2% of
+   it into the new sample. The whole-stage ramp rebuilt to only 17 LSB. The
+   next stage now closes its switches 1 ns after clk falls, once phi1e has
+   fallen, as its own phases would, and the top-plate attenuation no longer
+   depends on the previous conversion (-0.868 within 0.2% over a run of
+   alternating full residues at typ).

@@ -1,0 +1,126 @@
+# ------------------------------------------------------------------
+# measure.py     stage figures from sampled conversions
+# ------------------------------------------------------------------
+
+import numpy as np
+
+LSB = 1 / 2048
+FULL_RESIDUE = 2 / 7
+FULL_OUTPUT = 4 / 7
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _vectors(*arrays, least=2):
+    found = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.ndim != 1 for array in found) or len({array.size for array in found}) != 1:
+        raise MeasureError("the inputs must be one-dimensional and of one length")
+    if found[0].size < least:
+        raise MeasureError(f"at least {least} samples are needed, not {found[0].size}")
+    if not all(np.all(np.isfinite(array)) for array in found):
+        raise MeasureError("an input holds a value that is not a finite number")
+    return found
+
+
+# ------------------------------------------------------------------
+# residue transfer
+# ------------------------------------------------------------------
+
+def best_fit_line(residue, output):
+    """Slope and intercept of the least-squares line of output against residue."""
+    residue, output = _vectors(residue, output, least=3)
+    if np.ptp(residue) == 0:
+        raise MeasureError("the residue never moves, so no slope can be fitted")
+    slope, intercept = np.polyfit(residue, output, 1)
+    return float(slope), float(intercept)
+
+
+def gain_error_pct(residue, output):
+    slope, _ = best_fit_line(residue, output)
+    return 100 * (slope / 2 - 1)
+
+
+def nonlinearity_pct(residue, output):
+    """Larger deviation of a cubic fit from the best-fit line at r = +/-2/7, in percent of 4/7."""
+    residue, output = _vectors(residue, output, least=5)
+    if residue.min() > -0.7 * FULL_RESIDUE or residue.max() < 0.7 * FULL_RESIDUE:
+        raise MeasureError("the residues do not reach 70% of full residue on both sides")
+    slope, intercept = best_fit_line(residue, output)
+    cubic = np.polyfit(residue, output, 3)
+    ends = np.array([-FULL_RESIDUE, FULL_RESIDUE])
+    deviation = np.polyval(cubic, ends) - (slope * ends + intercept)
+    return float(100 * np.max(np.abs(deviation)) / FULL_OUTPUT)
+
+
+def residue_peak(output):
+    (output,) = _vectors(output, least=1)
+    return float(np.max(np.abs(output)))
+
+
+# ------------------------------------------------------------------
+# rebuilt input
+# ------------------------------------------------------------------
+
+def _correction_basis(output):
+    return np.column_stack([np.ones_like(output), output, output ** 3])
+
+
+def rebuild_error_lsb(sampled, coarse, output):
+    """Worst error of coarse + c0 + c1 y + c3 y^3 against the sampled input, in 12-bit LSB."""
+    sampled, coarse, output = _vectors(sampled, coarse, output, least=4)
+    basis = _correction_basis(output)
+    coefficients, *_ = np.linalg.lstsq(basis, sampled - coarse, rcond=None)
+    error = sampled - coarse - basis @ coefficients
+    return float(np.max(np.abs(error)) / LSB)
+
+
+def sine_sndr_db(coarse, output, cycles):
+    """SNDR of the rebuilt output against a sine of cycles periods over the record.
+
+    The rebuilt code coarse + c0 + c1 y + c3 y^3 and the sine's two
+    quadratures are fitted together by least squares, so the correction
+    takes no knowledge of the input's amplitude or phase.
+    """
+    coarse, output = _vectors(coarse, output, least=8)
+    count = coarse.size
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"{cycles} cycles in {count} samples is not below Nyquist")
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([_correction_basis(output), -np.cos(phase), -np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, -coarse, rcond=None)
+    error = coarse + basis @ coefficients
+    amplitude_squared = coefficients[3] ** 2 + coefficients[4] ** 2
+    if amplitude_squared == 0:
+        raise MeasureError("no sine was found in the record")
+    noise = np.mean(error ** 2)
+    if noise == 0:
+        raise MeasureError("the rebuilt record is an exact sine, so the SNDR is unbounded")
+    return float(10 * np.log10(amplitude_squared / 2 / noise))
+
+
+# ------------------------------------------------------------------
+# stage code
+# ------------------------------------------------------------------
+
+def coarse_level(therm, pn):
+    """(d1 + ... + d6 + p)/7 from thermometer bits (0/1) and the PN bit (0/1)."""
+    therm = np.asarray(therm, dtype=float)
+    pn = np.asarray(pn, dtype=float)
+    if therm.ndim != 2 or therm.shape[1] != 6 or pn.shape != (therm.shape[0],):
+        raise MeasureError("therm must be N x 6 and pn of length N")
+    if not np.all(np.isin(therm, (0, 1))) or not np.all(np.isin(pn, (0, 1))):
+        raise MeasureError("therm and pn bits must be 0 or 1")
+    return ((2 * therm - 1).sum(axis=1) + (2 * pn - 1)) / 7
+
+
+def average_power_mw(time, power, start, stop):
+    """Mean of an instantaneous power (W) over [start, stop], in mW."""
+    time, power = _vectors(time, power)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, power)
+    return float(np.trapezoid(values, grid) / (stop - start) * 1e3)

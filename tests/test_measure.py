@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------
+# test_measure.py     known answers for the stage figures
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from lovresidue import measure
+from lovresidue.measure import MeasureError
+
+FULL = 2 / 7
+
+
+def uniform_residue(count=1001):
+    return np.linspace(-FULL, FULL, count)
+
+
+# ------------------------------------------------------------------
+# gain and line
+# ------------------------------------------------------------------
+
+def test_line_of_a_known_gain():
+    residue = uniform_residue()
+    slope, intercept = measure.best_fit_line(residue, 2.1 * residue + 0.01)
+    assert slope == pytest.approx(2.1, rel=1e-9)
+    assert intercept == pytest.approx(0.01, abs=1e-12)
+
+
+@pytest.mark.parametrize("gain, error", [(2.2, 10.0), (1.8, -10.0), (1.0, -50.0), (4.0, 100.0)])
+def test_gain_error_sign_and_scale(gain, error):
+    residue = uniform_residue()
+    assert measure.gain_error_pct(residue, gain * residue) == pytest.approx(error, abs=1e-9)
+
+
+def test_flat_residue_fails():
+    with pytest.raises(MeasureError):
+        measure.best_fit_line([0.1, 0.1, 0.1], [0.2, 0.3, 0.4])
+
+
+# ------------------------------------------------------------------
+# nonlinearity
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("cubic", [-3.0, 3.0, -6.0])
+def test_nonlinearity_of_a_cubic(cubic):
+    # A cubic k r^3 on a uniform residue leaves 2 k a^3 / 5 at the ends.
+    residue = uniform_residue()
+    output = 2 * residue + cubic * residue ** 3
+    expected = 100 * abs(2 * cubic * FULL ** 3 / 5) / (4 / 7)
+    assert measure.nonlinearity_pct(residue, output) == pytest.approx(expected, rel=0.01)
+
+
+def test_nonlinearity_takes_the_worse_end_in_both_orders():
+    residue = uniform_residue()
+    bent = 2 * residue + 3 * residue ** 3 + 2 * residue ** 2
+    worse_high = measure.nonlinearity_pct(residue, bent)
+    worse_low = measure.nonlinearity_pct(-residue, bent)
+    assert worse_high == pytest.approx(worse_low, rel=1e-9)
+    line_only = measure.nonlinearity_pct(residue, 2 * residue + 3 * residue ** 3)
+    assert worse_high > line_only
+
+
+def test_straight_line_has_no_nonlinearity():
+    residue = uniform_residue()
+    assert measure.nonlinearity_pct(residue, 1.9 * residue - 0.02) == pytest.approx(0, abs=1e-9)
+
+
+def test_nonlinearity_needs_both_ends():
+    residue = np.linspace(0, FULL, 50)
+    with pytest.raises(MeasureError):
+        measure.nonlinearity_pct(residue, 2 * residue)
+
+
+# ------------------------------------------------------------------
+# peak, rebuild and SNDR
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("output", [[0.1, -0.9, 0.5], [0.9, -0.1, 0.5]])
+def test_residue_peak_in_both_orders(output):
+    assert measure.residue_peak(output) == pytest.approx(0.9)
+
+
+def stage_record(count=200, gain=2.05, cubic=-0.4):
+    sampled = np.linspace(-0.98, 0.98, count)
+    coarse = np.clip(np.round(sampled * 3.5) / 3.5, -6 / 7, 6 / 7)
+    residue = sampled - coarse
+    return sampled, coarse, gain * residue + cubic * residue ** 3
+
+
+def test_rebuild_removes_gain_and_cubic():
+    sampled, coarse, output = stage_record()
+    # y = G r + k r^3 is only near-invertible by c1 y + c3 y^3
+    assert measure.rebuild_error_lsb(sampled, coarse, output) < 0.5
+
+
+@pytest.mark.parametrize("where, sign", [(10, 1), (150, -1)])
+def test_rebuild_finds_one_bad_sample(where, sign):
+    sampled, coarse, output = stage_record(cubic=0.0)
+    sampled = sampled.copy()
+    sampled[where] += sign * 4 * measure.LSB
+    assert measure.rebuild_error_lsb(sampled, coarse, output) == pytest.approx(4, rel=0.05)
+
+
+def sine_record(noise, cycles=31, count=64, seed=3):
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    sampled = 0.891 * np.sin(phase + 0.3)
+    coarse = np.clip(np.round(sampled * 3.5) / 3.5, -6 / 7, 6 / 7)
+    jitter = np.random.default_rng(seed).standard_normal(count)
+    output = 2.1 * (sampled - coarse) + noise * jitter
+    return coarse, output
+
+
+def test_sndr_of_a_known_noise():
+    # noise sigma on y of 2e-3 is 1e-3 at the input after dividing by G
+    coarse, output = sine_record(2.1e-3)
+    expected = 10 * np.log10(0.891 ** 2 / 2 / 1e-6)
+    assert measure.sine_sndr_db(coarse, output, 31) == pytest.approx(expected, abs=1.5)
+
+
+def test_sndr_falls_6_db_for_twice_the_noise():
+    quiet = measure.sine_sndr_db(*sine_record(2e-3), 31)
+    loud = measure.sine_sndr_db(*sine_record(4e-3), 31)
+    assert quiet - loud == pytest.approx(6.02, abs=0.3)
+
+
+def test_sndr_with_the_wrong_cycle_count_is_poor():
+    coarse, output = sine_record(1e-4)
+    assert measure.sine_sndr_db(coarse, output, 30) < 10
+
+
+def test_sndr_refuses_a_garbled_record():
+    coarse, output = sine_record(1e-3)
+    output[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.sine_sndr_db(coarse, output, 31)
+    with pytest.raises(MeasureError):
+        measure.sine_sndr_db(coarse, output[:10], 31)
+
+
+# ------------------------------------------------------------------
+# code and power
+# ------------------------------------------------------------------
+
+def test_coarse_level_ends_and_middle():
+    therm = np.array([[1] * 6, [0] * 6, [1, 1, 1, 0, 0, 0]])
+    pn = np.array([1, 0, 1])
+    assert measure.coarse_level(therm, pn) == pytest.approx([1.0, -1.0, 1 / 7])
+
+
+def test_coarse_level_refuses_a_bad_bit():
+    with pytest.raises(MeasureError):
+        measure.coarse_level(np.array([[2, 0, 0, 0, 0, 0]]), np.array([1]))
+    with pytest.raises(MeasureError):
+        measure.coarse_level(np.array([[1, 0, 0]]), np.array([1]))
+
+
+def test_average_power_of_a_ramp():
+    time = np.linspace(0, 1e-6, 101)
+    power = 2e-3 * time / 1e-6
+    assert measure.average_power_mw(time, power, 0.0, 1e-6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.average_power_mw(time, power, 0.5e-6, 1e-6) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_average_power_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.average_power_mw(time, np.ones(11), 0.0, 2e-6)
