@@ -48,8 +48,9 @@ signoff: decks
 
 test: check signoff
 
+# transfer plot from the typical stage run of make bench BENCH=stage
 plots:
-	$(PYTHON) -m lovresidue.plots
+	$(PYTHON) -m lovresidue.plots build/sim/stage/spec/stage/typ/stage.txt 1.2 "stage ramp, schematic, typ"
 
 clean:
 	rm -rf build

@@ -68,11 +68,16 @@ def _correction_basis(output):
 
 
 def rebuild_error_lsb(sampled, coarse, output):
-    """Worst error of coarse + c0 + c1 y + c3 y^3 against the sampled input, in 12-bit LSB."""
-    sampled, coarse, output = _vectors(sampled, coarse, output, least=4)
-    basis = _correction_basis(output)
-    coefficients, *_ = np.linalg.lstsq(basis, sampled - coarse, rcond=None)
-    error = sampled - coarse - basis @ coefficients
+    """Worst error of the rebuilt input g (coarse + c0 + c1 y + c3 y^3) against the sampled input, in 12-bit LSB.
+
+    The overall gain g is fitted with the rest, as for any best-fit
+    linearity figure: it is the full-scale error set by the references the
+    stage actually sees (5 ohm sources), which scales every code alike.
+    """
+    sampled, coarse, output = _vectors(sampled, coarse, output, least=5)
+    basis = np.column_stack([coarse, _correction_basis(output)])
+    coefficients, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    error = sampled - basis @ coefficients
     return float(np.max(np.abs(error)) / LSB)
 
 

@@ -33,7 +33,10 @@ Xfb1      fb1 phi1 vdd vss           sg13g2_dlygate4sd1_1   $ over 0.2 ns of non
 Xp2gate   p2raw ck fb1 vdd vss       sg13g2_nor2_1    $ waits for phase 1 to clear
 Xp2       phi2 p2raw vdd vss         sg13g2_buf_8     $ cdac drivers and six tap switches
 
-Xcdelay   p2late phi2 vdd vss        sg13g2_dlygate4sd1_1   $ about 0.3 ns at typical
+* clkc rises 0.9 ns after phi2 at typical (1.2 ns slow_cold, 1.4 ns slow_hot), so the
+* tap switches and the ladder settle before the latches fire
+Xcdelay1  p2mid phi2 vdd vss         sg13g2_dlygate4sd3_1
+Xcdelay2  p2late p2mid vdd vss       sg13g2_dlygate4sd3_1
 Xc        clkc p2late vdd vss        sg13g2_buf_8     $ six StrongARM tails
 
 * ------------------------------------------------------------------

@@ -93,6 +93,17 @@ def test_rebuild_removes_gain_and_cubic():
     assert measure.rebuild_error_lsb(sampled, coarse, output) < 0.5
 
 
+def test_rebuild_ignores_a_full_scale_error():
+    sampled, coarse, output = stage_record()
+    assert measure.rebuild_error_lsb(1.003 * sampled, coarse, 1.003 * output) < 0.5
+
+
+def test_rebuild_sees_a_wrong_coarse_step():
+    sampled, coarse, output = stage_record(cubic=0.0)
+    wrong = coarse + np.where(coarse > 0.3, 3 * measure.LSB, 0.0)
+    assert measure.rebuild_error_lsb(sampled, wrong, output) > 1.0
+
+
 @pytest.mark.parametrize("where, sign", [(10, 1), (150, -1)])
 def test_rebuild_finds_one_bad_sample(where, sign):
     sampled, coarse, output = stage_record(cubic=0.0)
