@@ -99,17 +99,18 @@ the reason for every size beside the device.
        drivers gated by phi2, 100 um PMOS top-plate switches, 10 pF
        decoupling per reference
    * - ladder
-     - seven 500 ohm rppd segments, 2 pF on each tap
+     - seven 250 ohm rppd segments (1.75 kohm), 2 pF on each tap
    * - comparator
-     - two 100 fF front-end capacitors with track, tap and top-plate
-       switches, one StrongARM pair
+     - two 100 fF front-end capacitors, 6/10 um track switches, 16/40 um
+       tap switches with half-charge dummies on the taps, 1/2 um top-plate
+       switches, one StrongARM pair of 2 um / 0.5 um
+   * - clockgen
+     - kit cells: non-overlapping phases, phi1e lead, clkc 0.9 ns after
+       phi2 (two delay cells), seven flip-flops
    * - resamp
      - 100 um / 0.2 um NMOS pair, split 0.92 mA tails, 410 ohm rppd loads,
        133 ohm rppd degeneration, constant-gm bias with start-up, vcma
        replica with 2.4 pF
-   * - clockgen
-     - kit cells: non-overlapping phases, phi1e lead, clkc delay, seven
-       flip-flops
 
 5. Performance
 ==============

@@ -90,3 +90,39 @@ schematic block runs at the corner named.
    fallen, as its own phases would, and the top-plate attenuation no longer
    depends on the previous conversion (-0.868 within 0.2% over a run of
    alternating full residues at typ).
+
+3. Sub-ADC
+==========
+
+3.1 Thresholds off by half a step
+   In the first cut the latch's kickback at clkc pulled both front-end
+   plates through tap switches whose resistance differs with the tap
+   voltage, so every threshold moved by about 71 mV. The tap switches were
+   widened to 4u/11u and the input pair made smaller.
+
+3.2 Tap capacitance against kickback
+   50 fF on each tap let the other comparator on the same tap move the
+   threshold by 30 mV, and 250 fF to 1 pF still left 10 to 20 mV. The taps
+   carry 2 pF.
+
+3.3 Comparators stuck at slow_cold
+   At ss, -40 C and 1.08 V the tap gates measured 12 to 18 kohm near 0.5 V
+   and the track switches about 250 kohm, so comparators 2 to 5 never saw
+   their input. The tap switches became 16u/40u (4.3 kohm at worst), the
+   track switches 6u/10u, and clkc moved to 0.9 ns after phi2 at typical
+   (1.2 to 1.4 ns at the slow corners) through two kit delay cells, still
+   inside the 2.5 ns allowed before the DAC starts.
+
+3.4 Taps pulled toward mid-supply
+   The wider switches' channel charge pulled each tap toward mid-supply and
+   raised the offsets to 10 to 16 mV. Half-size dummy switches on the taps
+   return that charge, and the ladder segments were halved to 250 ohm so
+   that the taps recover before clkc. The ladder draws 286 uA, and the 5 ohm
+   reference sources shrink the thresholds by about 2 mV more.
+
+3.5 Kickback made into offset by unequal switches
+   With 16u/16u tap switches the low tap measured 123 ohm and the high tap
+   327 ohm, which turned the common-mode kick into a differential one. A
+   1:2.5 NMOS to PMOS ratio equalises them at typical and fast_hot. At
+   slow_cold the NMOS is still weak, and comparators 3 and 4 sit near
+   13 mV there.

@@ -7,71 +7,86 @@
 * ------------------------------------------------------------------
 * clock complements
 * ------------------------------------------------------------------
-Xi1n phi1b  phi1  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xi1p phi1b  phi1  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xi2n phi1eb phi1e vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xi2p phi1eb phi1e vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xi3n phi2b  phi2  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xi3p phi2b  phi2  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xi1n phi1b  phi1   vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xi1p phi1b  phi1   vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xi2n phi1eb phi1e  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xi2p phi1eb phi1e  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* phi2 is buffered here, so the phase pin sees 24 um of gate instead of the 224 um
+* of tap switches and dummies
+Xi3n phi2b  phi2   vss  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+Xi3p phi2b  phi2   vdd  vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+Xi4n phi2d  phi2b  vss  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
+Xi4p phi2d  phi2b  vdd  vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * ------------------------------------------------------------------
 * front end
 * ------------------------------------------------------------------
 
 * track switches, phi1
-* small on purpose: their channel charge lands on the floating plate at phi1 fall and is
-* pushed into the ladder at phi2, and its signal-dependent part is an offset
-Xtpn botp phi1  inp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xtpp botp phi1b inp vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtnn botn phi1  inn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xtnp botn phi1b inn vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sized for slow_cold, where both halves of the gate are near threshold around 0.55 V
+* and the plate must still recover the phi2 edge charge within phi1
+Xtpn botp   phi1   inp  vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+Xtpp botp   phi1b  inp  vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+Xtnn botn   phi1   inn  vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+Xtnp botn   phi1b  inn  vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
 * tap switches, phi2
-* the latch kickback at clkc rise pulls both plates, and unequal switch resistance on the
-* two sides turns it into a differential error; 4u/11u balances the low tap (NMOS) and
-* the high tap (PMOS) best between typ and slow_cold
-Xapn botp phi2  tapa vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u
-Xapp botp phi2b tapa vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
-Xbnn botn phi2  tapb vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u
-Xbnp botn phi2b tapb vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+* 16u/40u gives equal resistance on the low and the high tap at typ and fast_hot, so
+* the latch kickback through the two plates stays common mode; at slow_cold the low
+* side peaks at 4.3 kohm near 0.55 V, and a 0.2 V step still settles well under 1 mV
+* before clkc
+Xapn botp   phi2d  tapa vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+Xapp botp   phi2b  tapa vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xbnn botn   phi2d  tapb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+Xbnp botn   phi2b  tapb vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+
+* tap dummies
+* Each tap switch draws its channel charge from the ladder when phi2 rises. These
+* devices turn off on the same edge and return that charge, which would otherwise
+* pull every tap towards mid-supply while the latch decides.
+Xdan tapa   phi2b  tapa vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+Xdap tapa   phi2d  tapa vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xdbn tapb   phi2b  tapb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+Xdbp tapb   phi2d  tapb vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
 * sampling capacitors
 * 100 fF against about 15 fF of latch gate and switch keeps the attenuation near 0.85
-Xcp topp botp cap_cmim w=8.16u l=8.16u
-Xcn topn botn cap_cmim w=8.16u l=8.16u
+Xcp  topp  botp   cap_cmim w=8.16u l=8.16u
+Xcn  topn  botn   cap_cmim w=8.16u l=8.16u
 
 * top-plate switches, phi1e
 * the PMOS carries the switch at slow_cold, where the NMOS has under 0.4 V of gate drive;
 * it must erase the latch kickback left from the last decision within phi1
-Xspn topp phi1e  vcma vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xspp topp phi1eb vcma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xsnn topn phi1e  vcma vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsnp topn phi1eb vcma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xspn topp   phi1e  vcma vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xspp topp   phi1eb vcma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsnn topn   phi1e  vcma vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsnp topn   phi1eb vcma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------
 
 * tail
-Xmt  tail clkc vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xmt  tail   clkc   vss  vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * input pair
 * 1 um2 each, 5.5 mV sigma for the pair; a larger gate kicks the plates harder at clkc
-Xm1  xa topp tail vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-Xm2  xb topn tail vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xm1  xa     topp   tail vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xm2  xb     topn   tail vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * cross-coupled pairs
 * l=0.2u for matching
-Xm3  oa ob xa vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xm4  ob oa xb vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xm5  oa ob vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xm6  ob oa vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm3  oa     ob     xa   vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm4  ob     oa     xb   vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm5  oa     ob     vdd  vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm6  ob     oa     vdd  vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset, clkc low
-Xr1  oa clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr2  ob clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr3  xa clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr4  xb clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr1  oa     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr2  ob     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr3  xa     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr4  xb     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------
 * outputs
@@ -79,9 +94,9 @@ Xr4  xb clkc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * topp above topn pulls oa low, so oa drives outn
 * weak pull-ups keep the switching point low, which hides the common-mode dip before regeneration
-Xon  outn oa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xop  outn oa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpn  outp ob vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpp  outp ob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xon  outn   oa     vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xop  outn   oa     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpn  outp   ob     vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpp  outp   ob     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comparator

@@ -32,12 +32,13 @@ def staircase(offsets_mv, step=2e-3, count=None):
 
 def test_known_offsets_within_half_a_step():
     wanted = [12.0, -7.0, 0.3, 25.0, -31.0, 4.4]
-    found = trip_offsets_mv(*staircase(wanted), VDD)
+    found, recrossings = trip_offsets_mv(*staircase(wanted), VDD)
     assert found == pytest.approx(wanted, abs=1.01)
+    assert recrossings == [0] * 6
 
 
 def test_offset_sign_follows_the_trip_point():
-    high, low = trip_offsets_mv(*staircase([20.0] * 6), VDD), trip_offsets_mv(*staircase([-20.0] * 6), VDD)
+    high, low = trip_offsets_mv(*staircase([20.0] * 6), VDD)[0], trip_offsets_mv(*staircase([-20.0] * 6), VDD)[0]
     assert all(h > 15 for h in high) and all(l < -15 for l in low)
 
 
@@ -52,3 +53,12 @@ def test_a_falling_ramp_fails():
     time, level, sampling, clock, outputs = staircase([0.0] * 6)
     with pytest.raises(MeasureError):
         trip_offsets_mv(time, level[::-1], sampling, clock, outputs, VDD)
+
+
+def test_a_late_low_decision_is_counted():
+    time, level, sampling, clock, outputs = staircase([0.0] * 6)
+    late = (time > 390 * PERIOD) & (time < 391 * PERIOD)
+    outputs[5] = np.where(late, 0.0, outputs[5])
+    offsets, recrossings = trip_offsets_mv(time, level, sampling, clock, outputs, VDD)
+    assert recrossings == [0, 0, 0, 0, 0, 1]
+    assert offsets[5] == pytest.approx(0.0, abs=1.01)

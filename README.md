@@ -49,7 +49,16 @@ SG13G2 PDK (`PDK_ROOT`) and `signoff` installed:
 
 ## 4 Simulation time
 
-RUNTIME_TEXT
+A whole-stage run of 4 conversions at typical, timed before the bench
+lengths were set, took 103 s of CPU time with a 20 ps maximum time step and
+56 s with a 200 ps maximum step, at equal held residues within 0.25 mV
+(scratch runs of the stage ramp deck). Every whole-stage bench uses the
+200 ps maximum step. At that rate the 48-conversion stage ramp takes
+10.5 to 11 minutes per corner and the 66-conversion sine bench 15 minutes at
+typical (`signoff sim` runs stage at typ, slow_hot and fast_hot, and sine at
+typ), so the longest single run stays under 20 minutes.
+
+CI_TIME_TEXT
 
 ## 5 Files
 
