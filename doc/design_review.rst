@@ -149,8 +149,12 @@ A second reading of the plan and specification found the cases below.
      - At slow_cold the constant-gm tail falls and the amplifier's cubic
        compression rises past the 3% target.
      - serious
-     - See Section 3.
-     - stage (nonlinearity) at slow_cold
+     - The case held in a block run (0.40 mA tail, 4.1% compression). A
+       resistor-defined share in the bias core made a second stable
+       low-current state, so every current was raised instead (0.92 mA tail
+       at typical, 0.58 mA at slow_cold) with RL at 410 ohm. A flatter
+       blend with a single operating point is still open.
+     - stage (nonlinearity) at slow_cold: 0.60% on the schematic
    * - S3
      - The backend's latency is undefined, so a pipelined backend returning
        its code several clocks after therm pairs the residue with the wrong

@@ -11,7 +11,7 @@ from . import benchgen, conversions, measure
 from .waveform import read_table
 
 # Sized by conversion count from the timed 4-conversion run (README).
-RAMP_CONVERSIONS = 48
+RAMP_CONVERSIONS = 40
 RAMP_START = -1.0
 RAMP_STOP = 1.0
 
