@@ -115,7 +115,76 @@ the reason for every size beside the device.
 5. Performance
 ==============
 
-PERFORMANCE_TEXT
+The whole stage's figures on the schematic netlists, from the sign-off run
+in a clean clone, are given below by corner. Section 1 of the README holds
+the same table with the rows' limits.
+
+.. list-table:: Stage figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - SNDR of a -1 dBFS, 19.375 MHz sine, rebuilt (dB)
+     - 85.95
+     -
+     -
+     -
+   * - worst rebuilt ramp sample (12-bit LSB)
+     - 0.45
+     - 1.00
+     - 0.66
+     - 1.15
+   * - stage gain error against 2 (%)
+     - -1.13
+     - -1.97
+     - -6.78
+     - -2.83
+   * - deviation from the best-fit line at full residue (%)
+     - 0.48
+     - 0.62
+     - 0.51
+     - 0.47
+   * - largest residue of the ramp
+     - 0.57
+     - 0.57
+     - 0.54
+     - 0.56
+   * - analog power, supply and references (mW)
+     - 2.70
+     -
+     -
+     -
+   * - settling error 10 ns into phi2, worse order (mV)
+     -
+     - 0.22
+     - 0.07
+     -
+   * - input-referred noise, .noise estimate (uV rms)
+     - 102
+     - 84
+     - 106
+     - 120
+   * - bias current after start-up and kick, over forced
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+
+The noise estimate adds the sampled track-phase noise across the DAC (67 uV
+at typical) to the amplifier's output noise on the next stage's capacitors
+(153 uV at typical), referred to the input by the stage gain of the same
+deck. The frozen-phase operating point of the noise deck puts the top plates
+at vcma (0.717 V at typical), within 6 mV of their common mode in phi2 of a
+whole-stage transient.
+
+The comparator offsets over 30 fixed-seed mismatch samples at typical are
+given in the README. Block figures from the design runs (sampler 32 to
+47 ohm per side, top-plate attenuation 0.91 to 0.92, clkc 0.9 ns after phi2
+at typical and 1.2 to 1.4 ns at the slow corners) come from scratch
+schematic runs of each block.
 
 6. Verification
 ===============

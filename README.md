@@ -26,7 +26,35 @@ junction areas and estimated wire loads, no layout yet). Each figure names
 the sign-off run that made it. Rows not yet met, and parts not yet built,
 are listed in signoff/pending.
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/lovresidue.toml` in a
+clean clone (`.ci/run`), on the schematic netlists. The comparator offset is
+mean +/- 3 sigma over 30 fixed-seed mismatch samples at typical; the noise
+is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+| Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_typical | sine.sndr_db (dB) | >= 64 | 85.95 | | | |
+| function_corners | stage.rebuild_error_lsb (LSB) | <= 4 | 0.45 | 1.00 | 0.66 | 1.15 |
+| gain_error | stage.gain_error_pct (%) | +/-10 | -1.13 | -1.97 | -6.78 | -2.83 |
+| nonlinearity | stage.nonlinearity_pct (%) | <= 2 | 0.48 | 0.62 | 0.51 | 0.47 |
+| residue_range | stage.residue_peak | <= 1 | 0.57 | 0.57 | 0.54 | 0.56 |
+| power | stage.power_mw (mW) | <= 4.4 | 2.70 | | | |
+| settling | settling.error_mv (mV, worse order) | <= 0.5 | | 0.22 | 0.07 | |
+| noise | noise.input_uvrms (uV, estimate) | <= 130 | 102 | 84 | 106 | 120 |
+| noise_stretch | noise.input_uvrms (uV, estimate) | <= 100 (stretch) | 102 | 84 | 106 | 120 |
+| comparator_offset | comparator.offset_mv (mV) | +/-40 | COMP_TYP | | | |
+| startup | startup.current_ratio | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+The model rows (model_agreement, sndr_calibrated) and the logic rows wait
+for the real-number model and the calibration logic, which are not built
+yet. The noise stretch row is missed at every corner but slow_cold. Both
+planted faults (ladder taps 1 and 3 exchanged, bias without its start-up
+device) are caught by the sign-off's faults check.
+
+The transfer of the typical stage ramp is shown below (held residue against
+residue, schematic).
+
+![stage transfer](doc/figures/stage_transfer.png)
 
 ## 2 Sign-off
 
