@@ -126,3 +126,26 @@ schematic block runs at the corner named.
    1:2.5 NMOS to PMOS ratio equalises them at typical and fast_hot. At
    slow_cold the NMOS is still weak, and comparators 3 and 4 sit near
    13 mV there.
+
+4. Benches
+==========
+
+4.1 Whole-stage operating point failed
+   With clk low at the start, the DAC bottom plates, the top plates and the
+   comparator plates all floated, and the operating point ended in NaN.
+   Every whole-stage bench now starts in phi1 with clk high, and gives the
+   clock generator's loops a .nodeset. The comparator bench had the same
+   fault (its operating point fell back to a transient one in the sign-off
+   run) and now starts with phi1 and phi1e high.
+
+4.2 Sampled noise read on one element
+   The first noise deck read the sampled noise across element 1 alone, whose
+   own switch gives kT/(300 fF), and reported 168 uV. The deck now reads the
+   mean of the seven bottom-plate differences less the top-plate difference,
+   which is the sampled charge over 7 Cu (67 uV at typical).
+
+4.3 Time step set by the print step
+   ngspice took the .tran print step as its largest time step, so the
+   whole-stage runs stepped at 20 ps throughout and 4 conversions cost
+   103 s. A 200 ps maximum step halves that with held residues equal within
+   0.25 mV.
