@@ -86,7 +86,7 @@ made every conversion dearer, and a 48-conversion ramp then took 19 minutes
 of CPU time at slow_cold on a loaded machine, so the stage ramp was cut to
 40 conversions to keep the longest single run under 20 minutes.
 
-A whole `.ci/run` in a clean clone on this 8-core machine took about 45 minutes (the spec check about 35, the planted faults the rest).
+A whole `.ci/run` in a clean clone on this 8-core machine took 3159 s (53 minutes): the spec check 2184 s and the two planted faults most of the rest.
 
 ## 5 Files
 
