@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: all sine bench decks check signoff test plots clean
+.PHONY: all sine bench transfer decks check signoff test plots lengths crossed mismatch clean
 
 # main job: the whole stage converting a sine at typical
 all: sine
@@ -20,6 +20,10 @@ sine: decks
 # one bench at one corner, as in: make bench BENCH=settling CORNER=slow_hot
 bench: decks
 	$(SIGNOFF) sim signoff/lovresidue.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
+
+# charge-domain transfer of DAC, amplifier and load, as in: make transfer CORNER=slow_cold
+transfer:
+	$(SIGNOFF) sim signoff/lovresidue.toml transfer --corner $(CORNER) --out build/sim/transfer-$(CORNER)
 
 # generated bench decks must match their generator
 decks:
@@ -46,11 +50,37 @@ signoff: decks
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: check signoff
+test: layout check signoff
 
-# transfer plot from the typical stage run of make bench BENCH=stage
+# residue amplifier layout, rebuilt every time because a fault copy
+# patches the script
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/resamp.py build/layout/resamp.gds
+
+# transfer plot from the typical stage run of make bench BENCH=stage,
+# and the layout picture
 plots:
+	$(LAYOUT_PYTHON) layout/resamp.py build/layout/resamp.gds doc/figures/resamp_layout.png
 	$(PYTHON) -m lovresidue.plots build/sim/stage/spec/stage/typ/stage.txt 1.2 "stage ramp, schematic, typ"
+
+# shortened stage and sine benches against their longer forms, at CORNER
+lengths: decks
+	mkdir -p build/lengths
+	$(PYTHON) -c "from lovresidue import benchgen; open('build/lengths/sine_long.sp', 'w').write(benchgen.sine_deck(64, 31, relative=False))"
+	$(SIGNOFF) sim studies/lengths.toml stage stage_long sine sine_long -j 4 --corner $(CORNER) --out build/lengths/run
+
+# each block's shortest bench at the crossings of process, supply,
+# temperature and passives that the locked corners leave out
+CROSSINGS := slow_cold_fastpass,fast_hot_low,fast_cold_high,typ_slowpass,typ_fastpass
+crossed: decks layout
+	$(SIGNOFF) sim studies/crossed.toml stress transfer startup noise settling comparator --samples 0 -j 4 --corner $(CROSSINGS) --out build/crossed
+
+# DAC, amplifier and load over 30 fixed-seed mismatch samples at typical
+mismatch: layout
+	$(SIGNOFF) sim studies/mismatch.toml transfer --samples 30 -j 4 --corner typ --out build/mismatch
 
 clean:
 	rm -rf build

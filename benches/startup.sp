@@ -54,23 +54,24 @@ ikick xkick.xamp.vbc 0 pulse(0 60u 3u 5n 5n 100n 1)
 
 .nodeset v(xref.xamp.vbc)=0.45 v(xref.xamp.gp)=0.6
 
+* Each copy has its own supply, and its current (amplifier, bias and
+* replica together) is read instead of a tail current, because extraction
+* renames the devices and the common-centroid split removes XM3.
 .control
-save @n.xref.xamp.xm3.nsg13_lv_nmos[ids] @n.xfast.xamp.xm3.nsg13_lv_nmos[ids]
-+ @n.xslow.xamp.xm3.nsg13_lv_nmos[ids] @n.xkick.xamp.xm3.nsg13_lv_nmos[ids]
-+ xkick.xamp.vbc xfast.xamp.vbc
+save i(vref) i(vfast) i(vslow) i(vkick) xkick.xamp.vbc xfast.xamp.vbc
 op
-let iforced = @n.xref.xamp.xm3.nsg13_lv_nmos[ids]
+let iforced = -i(vref)
 let iforced_ma = iforced*1e3
-echo "tail_forced_ma = $&iforced_ma"
+echo "supply_forced_ma = $&iforced_ma"
 tran 5n 12u uic
-meas tran ifast  avg @n.xfast.xamp.xm3.nsg13_lv_nmos[ids] from=2.9u  to=3u
-meas tran islow  avg @n.xslow.xamp.xm3.nsg13_lv_nmos[ids] from=11.9u to=12u
-meas tran ikick  avg @n.xkick.xamp.xm3.nsg13_lv_nmos[ids] from=3.9u  to=4u
-meas tran ikmin  min @n.xkick.xamp.xm3.nsg13_lv_nmos[ids] from=3u    to=4u
-let rfast = ifast/op1.iforced
-let rslow = islow/op1.iforced
-let rkick = ikick/op1.iforced
-let rkmin = ikmin/op1.iforced
+meas tran ifast  avg i(vfast) from=2.9u  to=3u
+meas tran islow  avg i(vslow) from=11.9u to=12u
+meas tran ikick  avg i(vkick) from=3.9u  to=4u
+meas tran ikmax  max i(vkick) from=3.11u to=4u
+let rfast = -ifast/op1.iforced
+let rslow = -islow/op1.iforced
+let rkick = -ikick/op1.iforced
+let rkmin = -ikmax/op1.iforced
 echo "current_ratio = $&rfast"
 echo "current_ratio = $&rslow"
 echo "current_ratio = $&rkick"

@@ -19,6 +19,10 @@ WARMUP = 2
 HOLD_LEAD = 0.5e-9
 TRACK_DELAY = 1.0e-9
 
+# 15 cycles in 32 conversions: 18.75 MHz, every code phase once
+SINE_RECORD = 32
+SINE_CYCLES = 15
+
 LEAVES = ["sampler", "comparator", "ladder", "cdac", "resamp", "clockgen"]
 PARENTS = ["subadc", "stage"]
 SAVED = ["clk", "xdut.phi1e", "xdut.phi2", "xdut.pnp", "inp", "inn", "holdp", "holdn", "botp", "botn",
@@ -30,7 +34,7 @@ def pn_bits(count, seed=PN_SEED):
     return np.random.default_rng(seed).integers(0, 2, count)
 
 
-def _pwl(points):
+def pwl(points):
     pairs = [f"{time * 1e9:.4f}n {value if isinstance(value, str) else format(value, '.6g')}" for time, value in points]
     lines, line = [], []
     for pair in pairs:
@@ -72,7 +76,7 @@ def pn_points(bits, rises):
 def logic_source(name, node, points):
     """A logic source through 50 ohm, its 0/1 points at 0 and vdd."""
     levels = [(time, "{vdd}" if value else 0.0) for time, value in points]
-    return (f"v{name} {node}_src 0 {_pwl(levels)}\n"
+    return (f"v{name} {node}_src 0 {pwl(levels)}\n"
             f"r{name} {node}_src {node} 50\n")
 
 
@@ -89,7 +93,7 @@ def differential_pwl(points):
     """PWL pair for an input x(t) in normalized units about the common mode."""
     positive = [(time, COMMON_MODE + x * FULL_SCALE_VOLTS / 2) for time, x in points]
     negative = [(time, COMMON_MODE - x * FULL_SCALE_VOLTS / 2) for time, x in points]
-    return _pwl(positive), _pwl(negative)
+    return pwl(positive), pwl(negative)
 
 
 def circuit(inputs, clock, pn, track, early, stop):
@@ -183,21 +187,22 @@ def includes(relative=True):
 # benches
 # ------------------------------------------------------------------
 
-def sine_deck():
-    """-1 dBFS at 31/64 of the clock, 64 conversions after the warm-up."""
-    count = 64
+def sine_deck(count=None, cycles=None, relative=True):
+    """-1 dBFS at cycles/count of the clock, count conversions after the warm-up."""
+    count = count or SINE_RECORD
+    cycles = cycles or SINE_CYCLES
     conversions = WARMUP + count
     high = regular_clock(conversions)
     rises = [rise for rise, _ in high]
     stop = rises[-1] + 3e-9
     amplitude = 10 ** (-1 / 20) * FULL_SCALE_VOLTS / 2
-    frequency = 31 / 64 / PERIOD
+    frequency = cycles / count / PERIOD
     inputs = input_sources(f"SIN({COMMON_MODE} {amplitude:.6g} {frequency:.6g} 0 0 17)",
                            f"SIN({COMMON_MODE} {-amplitude:.6g} {frequency:.6g} 0 0 17)")
     pn = pn_points(pn_bits(conversions + 1), rises)
     return ("lovresidue sine bench\n"
-            + BANNER.format(name="sine.sp", what="whole stage, -1 dBFS sine at 19.375 MHz")
-            + includes()
+            + BANNER.format(name="sine.sp", what=f"whole stage, -1 dBFS sine at {frequency / 1e6:g} MHz")
+            + includes(relative)
             + circuit(inputs, clock_points(high), pn, *next_stage_phases(high), stop)
             + control("sine.txt")
             + ".end\n")
@@ -243,146 +248,12 @@ BANNER = """* ------------------------------------------------------------------
 """
 
 
-# ------------------------------------------------------------------
-# comparator staircase
-# ------------------------------------------------------------------
-
-# mV from each threshold; 2 to 6 mV apart near it, coarser out to 45 mV
-COMPARATOR_STEPS_MV = [-45, -30, -20, -12, -6, -2, 2, 6, 12, 20, 30, 45]
-COMPARATOR_START = -0.42
-COMPARATOR_STOP = 0.42
-STEP_MOMENT = 18.75e-9
-
-COMPARATOR_HEAD = """.include ../spice/ladder.spice
-.include ../spice/comparator.spice
-.include ../spice/subadc.spice
-
-* ------------------------------------------------------------------
-* supplies and references
-* ------------------------------------------------------------------
-Vdd   vdd    0  {vdd}
-Vss   vss    0  0
-Vrp   rpsrc  0  0.85
-Rrp   rpsrc  vrefp  5
-Vrn   rnsrc  0  0.35
-Rrn   rnsrc  vrefn  5
-Vcm   cmsrc  0  0.70
-Rcm   cmsrc  vcma   50
-
-* ------------------------------------------------------------------
-* clock phases, 40 MHz
-* ------------------------------------------------------------------
-* 50 % points: phi1 0.3 to 12.3 ns, phi1e 0.3 to 12.1 ns,
-* phi2 12.6 to 25.0 ns, clkc 13.5 to 25.9 ns (the clockgen delay at typical)
-* phi1 and phi1e start high, so the operating point is found with every
-* front-end plate on a switch
-Vphi1   s1   0  PULSE({vdd} 0 12.25n 0.1n 0.1n 12.9n 25n)
-Vphi1e  s1e  0  PULSE({vdd} 0 12.05n 0.1n 0.1n 13.1n 25n)
-Vphi2   s2   0  PULSE(0 {vdd} 12.55n 0.1n 0.1n 12.3n 25n)
-Vclkc   sc   0  PULSE(0 {vdd} 13.45n 0.1n 0.1n 12.3n 25n)
-Rphi1   s1   phi1   50
-Rphi1e  s1e  phi1e  50
-Rphi2   s2   phi2   50
-Rclkc   sc   clkc   50
-"""
-
-COMPARATOR_LOADS = """* ------------------------------------------------------------------
-* sub-ADC and loads
-* ------------------------------------------------------------------
-Xsubadc inp inn vrefp vrefn vcma phi1 phi1e phi2 clkc
-+ d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n vdd vss subadc
-
-* one kit inverter input and 5 fF of wire per output
-Xl1p  y1p  d1p  vdd vss sg13g2_inv_1
-Xl1n  y1n  d1n  vdd vss sg13g2_inv_1
-Xl2p  y2p  d2p  vdd vss sg13g2_inv_1
-Xl2n  y2n  d2n  vdd vss sg13g2_inv_1
-Xl3p  y3p  d3p  vdd vss sg13g2_inv_1
-Xl3n  y3n  d3n  vdd vss sg13g2_inv_1
-Xl4p  y4p  d4p  vdd vss sg13g2_inv_1
-Xl4n  y4n  d4n  vdd vss sg13g2_inv_1
-Xl5p  y5p  d5p  vdd vss sg13g2_inv_1
-Xl5n  y5n  d5n  vdd vss sg13g2_inv_1
-Xl6p  y6p  d6p  vdd vss sg13g2_inv_1
-Xl6n  y6n  d6n  vdd vss sg13g2_inv_1
-Cw1p  d1p  0  5f
-Cw1n  d1n  0  5f
-Cw2p  d2p  0  5f
-Cw2n  d2n  0  5f
-Cw3p  d3p  0  5f
-Cw3n  d3n  0  5f
-Cw4p  d4p  0  5f
-Cw4n  d4n  0  5f
-Cw5p  d5p  0  5f
-Cw5n  d5n  0  5f
-Cw6p  d6p  0  5f
-Cw6n  d6n  0  5f
-"""
-
-
-def comparator_levels():
-    levels = [COMPARATOR_START]
-    for k in range(1, 7):
-        threshold = (2 * k - 7) / 7 * FULL_SCALE_VOLTS
-        levels += [threshold + step * 1e-3 for step in COMPARATOR_STEPS_MV]
-    return levels + [COMPARATOR_STOP]
-
-
-def comparator_deck():
-    """One staircase across all six thresholds, one step per conversion, each made mid-phi2."""
-    levels = comparator_levels()
-    points = [(0.0, levels[0])]
-    for n in range(1, len(levels)):
-        moment = STEP_MOMENT + (n - 1) * PERIOD
-        points += [(moment, levels[n - 1]), (moment + EDGE, levels[n])]
-    positive = _pwl([(time, COMMON_MODE + level / 2) for time, level in points])
-    negative = _pwl([(time, COMMON_MODE - level / 2) for time, level in points])
-    stop = STEP_MOMENT + (len(levels) - 1) * PERIOD + 12e-9
-    steps = ", ".join(f"{step:+d}" for step in COMPARATOR_STEPS_MV)
-    return ("lovresidue comparator bench\n"
-            + BANNER.format(name="comparator.sp", what="sub-ADC threshold ramp and six offsets")
-            + COMPARATOR_HEAD
-            + f"""
-* ------------------------------------------------------------------
-* input staircase
-* ------------------------------------------------------------------
-* one step per conversion, made mid-phi2, at {steps} mV from each threshold
-vsp   sp  0 {positive}
-vsn   sn  0 {negative}
-rsp   sp  inp 25
-rsn   sn  inn 25
-cpp   inp 0 2p
-cpn   inn 0 2p
-
-"""
-            + COMPARATOR_LOADS
-            + f"""
-* ------------------------------------------------------------------
-* analysis
-* ------------------------------------------------------------------
-* a 2 ns step ceiling lets the idle half-phases pass in a few points
-* Decisions come out the same at reltol 1e-3 (offsets within 0.05 mV over a
-* typical mismatch sample) in half the CPU time of the project's 1e-4.
-.option reltol=1e-3
-.tran 0.2n {stop * 1e9:.2f}n 0 2n
-
-.control
-save v(inp) v(inn) v(phi1e) v(clkc) v(d1p) v(d2p) v(d3p) v(d4p) v(d5p) v(d6p)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata comparator.txt inp inn phi1e clkc d1p d2p d3p d4p d5p d6p
-.endc
-.end
-""")
-
-
-GENERATED = {"sine.sp": sine_deck, "settling.sp": settling_deck, "comparator.sp": comparator_deck}
-
-
 def main(argv):
+    from .comparator_bench import comparator_deck
+
+    generated = {"sine.sp": sine_deck, "settling.sp": settling_deck, "comparator.sp": comparator_deck}
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
-    for name, make in GENERATED.items():
+    for name, make in generated.items():
         (folder / name).write_text(make())
     return 0
 

@@ -1,70 +1,97 @@
 # ------------------------------------------------------------------
-# comparator_post.py     six comparator offsets from one ramp
+# comparator_post.py     six comparator offsets from the search record
 # ------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
+from .comparator_bench import RECORD, RECORD_HEADER, STEP_MV, WINDOW_MV
 from .measure import MeasureError
-from .waveform import at, column, crossings, read_table
 
-FULL_SCALE_VOLTS = 0.5
-DECISION_MARGIN = 0.1e-9
-
-
-def threshold_volts(k):
-    return (2 * k - 7) / 7 * FULL_SCALE_VOLTS
+COMPARATORS = 6
+TOLERANCE_MV = 1e-3
 
 
-def trip_offsets_mv(time, differential, sampling, clock, outputs, vdd):
-    """Offset of each comparator (mV): midpoint of the steps around its first high decision, less its threshold.
+def read_record(path):
+    """Rows of (comparator, level in mV, the six differential outputs in V)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"there is no search record {path}")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0].split() != RECORD_HEADER.split():
+        raise MeasureError(f"{path} does not start with the header '{RECORD_HEADER}'")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != 2 + COMPARATORS:
+            raise MeasureError(f"{path}:{number}: {len(words)} values, not {2 + COMPARATORS}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not a finite number")
+        comparator = values[0]
+        if comparator != int(comparator) or not 1 <= comparator <= COMPARATORS:
+            raise MeasureError(f"{path}:{number}: there is no comparator {words[0]}")
+        rows.append((int(comparator), values[1], values[2:]))
+    return rows
 
-    Also returns, for each comparator, how many later conversions decided
-    low again; a clean ramp gives none.
 
-    The input is read at each sampling instant (falling edge of sampling),
-    and the decision of that conversion at the end of the clock pulse that
-    follows it.
+def trip_offset_mv(levels, decisions):
+    """Trip point of one comparator (mV from its threshold) from its searched levels.
+
+    decisions are the differential outputs at those levels, positive for
+    high. The trip lies midway between the highest level decided low and
+    the lowest decided high, which must be at most one step apart. A
+    comparator high at the window's lower edge, or low at its upper edge,
+    gives that edge.
     """
-    half = vdd / 2
-    moments = crossings(time, sampling, half, "fall")
-    ends = crossings(time, clock, half, "fall")
-    kept, decided = [], []
-    for moment in moments:
-        later = ends[ends > moment]
-        if later.size:
-            kept.append(moment)
-            decided.append(later[0] - DECISION_MARGIN)
-    if len(kept) < 2:
-        raise MeasureError("the record holds fewer than two decided conversions")
-    inputs = at(time, differential, kept)
-    if np.any(np.diff(inputs) < 0):
-        raise MeasureError("the input ramp is not monotonic")
-    offsets, recrossings = [], []
-    for k, output in enumerate(outputs, 1):
-        high = at(time, output, decided) > half
-        first = np.argmax(high)
-        if not high[first] or first == 0:
-            raise MeasureError(f"comparator {k} has no low-to-high decision in the ramp")
-        trip = (inputs[first] + inputs[first - 1]) / 2
-        offsets.append(1e3 * (trip - threshold_volts(k)))
-        recrossings.append(int(np.count_nonzero(~high[first:])))
-    return offsets, recrossings
+    if len(levels) != len(decisions) or not levels:
+        raise MeasureError("a comparator needs at least one searched level, each with its decision")
+    if any(abs(level) > WINDOW_MV + TOLERANCE_MV for level in levels):
+        raise MeasureError(f"a searched level lies outside +/-{WINDOW_MV} mV")
+    if any(decision == 0 for decision in decisions):
+        raise MeasureError("a decision is exactly zero, so the comparator did not decide")
+    lows = [level for level, decision in zip(levels, decisions) if decision < 0]
+    highs = [level for level, decision in zip(levels, decisions) if decision > 0]
+    if lows and highs:
+        below, above = max(lows), min(highs)
+        if below >= above:
+            raise MeasureError(f"decided high at {above:g} mV but low at {below:g} mV")
+        if above - below > STEP_MV + TOLERANCE_MV:
+            raise MeasureError(f"the search ended {above - below:g} mV wide, over the {STEP_MV} mV step")
+        return (below + above) / 2
+    if highs:
+        if min(highs) > -WINDOW_MV + TOLERANCE_MV:
+            raise MeasureError(f"no level was decided low, and the lowest searched is {min(highs):g} mV")
+        return -float(WINDOW_MV)
+    if max(lows) < WINDOW_MV - TOLERANCE_MV:
+        raise MeasureError(f"no level was decided high, and the highest searched is {max(lows):g} mV")
+    return float(WINDOW_MV)
+
+
+def offsets_mv(rows):
+    """Offset of each comparator, from the rows in which it was searched."""
+    offsets = []
+    for k in range(1, COMPARATORS + 1):
+        searched = [(level, outputs[k - 1]) for comparator, level, outputs in rows if comparator == k]
+        if not searched:
+            raise MeasureError(f"comparator {k} was never searched")
+        levels, decisions = zip(*searched)
+        try:
+            offsets.append(trip_offset_mv(list(levels), list(decisions)))
+        except MeasureError as error:
+            raise MeasureError(f"comparator {k}: {error}") from None
+    return offsets
 
 
 def main():
-    table = read_table(Path(os.environ["SIGNOFF_DIR"]) / "comparator.txt")
-    time = column(table, "time")
-    offsets, recrossings = trip_offsets_mv(time, column(table, "inp") - column(table, "inn"), column(table, "phi1e"),
-                              column(table, "clkc"), [column(table, f"d{k}p") for k in range(1, 7)],
-                              float(os.environ["SIGNOFF_VDD"]))
-    for k, offset in enumerate(offsets, 1):
+    rows = read_record(Path(os.environ["SIGNOFF_DIR"]) / RECORD)
+    for k, offset in enumerate(offsets_mv(rows), 1):
         print(f"offset{k}_mv = {offset:.6g}")
-    print(f"offset_mv = {offsets[5]:.6g}")
-    print(f"recrossings = {sum(recrossings)}")
     return 0
 
 

@@ -7,9 +7,8 @@ import dataclasses
 import numpy as np
 
 from . import measure
+from .benchgen import FULL_SCALE_VOLTS
 from .waveform import at, column, crossings
-
-FULL_SCALE_VOLTS = 0.5
 
 # The held residue is read this long after clk rises (the next stage opens
 # its switch at that edge), and the flip-flops after their clock-to-q.
@@ -31,8 +30,13 @@ class Conversions:
         return measure.coarse_level(self.therm, self.pn)
 
     @property
+    def dac_weight(self):
+        return measure.dac_weight(self.sampled, self.coarse, self.output)
+
+    @property
     def residue(self):
-        return self.sampled - self.coarse
+        """The residue that the amplifier sees, x - g D, with the DAC weight g fitted."""
+        return self.sampled - self.dac_weight * self.coarse
 
     def __len__(self):
         return self.sampled.size

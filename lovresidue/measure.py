@@ -8,6 +8,10 @@ LSB = 1 / 2048
 FULL_RESIDUE = 2 / 7
 FULL_OUTPUT = 4 / 7
 
+# the weight fit converges in two or three passes on any stage transfer
+WEIGHT_PASSES = 20
+WEIGHT_TOLERANCE = 1e-9
+
 
 class MeasureError(ValueError):
     pass
@@ -37,6 +41,30 @@ def best_fit_line(residue, output):
     return float(slope), float(intercept)
 
 
+def dac_weight(sampled, coarse, output):
+    """Weight g of the DAC level against the input, from y = b0 + G (x - g D) + b2 r^2 + b3 r^3.
+
+    The DAC's levels follow the references that the stage actually sees,
+    so g differs from 1 by the references' droop. The fit is linear in x
+    and D once r is known, so it is repeated with r = x - g D until g
+    stops moving.
+    """
+    sampled, coarse, output = _vectors(sampled, coarse, output, least=6)
+    if np.ptp(coarse) == 0:
+        raise MeasureError("the DAC level never changes, so its weight cannot be fitted")
+    weight = 1.0
+    for _ in range(WEIGHT_PASSES):
+        residue = sampled - weight * coarse
+        basis = np.column_stack([np.ones_like(sampled), sampled, coarse, residue ** 2, residue ** 3])
+        coefficients, *_ = np.linalg.lstsq(basis, output, rcond=None)
+        if coefficients[1] == 0:
+            raise MeasureError("the output does not follow the input")
+        previous, weight = weight, float(-coefficients[2] / coefficients[1])
+        if abs(weight - previous) < WEIGHT_TOLERANCE:
+            return weight
+    raise MeasureError(f"the DAC weight did not settle in {WEIGHT_PASSES} passes")
+
+
 def gain_error_pct(residue, output):
     slope, _ = best_fit_line(residue, output)
     return 100 * (slope / 2 - 1)
@@ -52,6 +80,17 @@ def nonlinearity_pct(residue, output):
     ends = np.array([-FULL_RESIDUE, FULL_RESIDUE])
     deviation = np.polyval(cubic, ends) - (slope * ends + intercept)
     return float(100 * np.max(np.abs(deviation)) / FULL_OUTPUT)
+
+
+def compression_pct(residue, output):
+    """Cubic compression at full residue, -b3 (2/7)^2 / b1 of a cubic fit, in percent."""
+    residue, output = _vectors(residue, output, least=5)
+    if residue.min() > -0.7 * FULL_RESIDUE or residue.max() < 0.7 * FULL_RESIDUE:
+        raise MeasureError("the residues do not reach 70% of full residue on both sides")
+    cubic, _, linear, _ = np.polyfit(residue, output, 3)
+    if linear == 0:
+        raise MeasureError("the cubic fit has no linear term")
+    return float(-100 * cubic * FULL_RESIDUE ** 2 / linear)
 
 
 def residue_peak(output):

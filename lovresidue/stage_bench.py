@@ -3,15 +3,14 @@
 # ------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
-from pathlib import Path
 
 from . import benchgen, conversions, measure
-from .waveform import read_table
+from .ngspice import simulate_deck
 
-# Sized by conversion count from the timed 4-conversion run (README).
-RAMP_CONVERSIONS = 40
+# 20 conversions reach 89% of full residue on both sides with the seeded
+# PN sequence and put no sample on a threshold
+RAMP_CONVERSIONS = 20
 RAMP_START = -1.0
 RAMP_STOP = 1.0
 
@@ -38,40 +37,33 @@ def ramp_deck(header, netlist, count):
             + ".end\n")
 
 
-def simulate(deck, folder):
-    path = Path(folder) / "stage.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / "stage.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).split("\n")
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise SystemExit(f"ngspice failed (exit {done.returncode}): {failed[:2]}; see {path.parent / 'stage.log'}")
-    return read_table(Path(folder) / "stage.txt")
-
-
 def figures(table, vdd):
     found = conversions.conversions(table, vdd, skip=benchgen.WARMUP)
     start, stop = found.moments[0] - benchgen.PERIOD / 2, found.moments[-1] + benchgen.PERIOD / 2
     supplies = {"i(vdd)": vdd, "i(vrp)": 0.85, "i(vrn)": 0.35}
+    residue = found.residue
     return {
         "residue_peak": measure.residue_peak(found.output),
-        "gain_error_pct": measure.gain_error_pct(found.residue, found.output),
-        "nonlinearity_pct": measure.nonlinearity_pct(found.residue, found.output),
+        "gain_error_pct": measure.gain_error_pct(residue, found.output),
+        "nonlinearity_pct": measure.nonlinearity_pct(residue, found.output),
+        "compression_pct": measure.compression_pct(residue, found.output),
+        "dac_weight": found.dac_weight,
         "rebuild_error_lsb": measure.rebuild_error_lsb(found.sampled, found.coarse, found.output),
         "power_mw": conversions.source_power(table, supplies, start, stop),
         "conversions": len(found),
     }
 
 
-def main():
+def main(argv):
+    # a longer ramp for the length comparison: COUNT
+    count = int(argv[1]) if len(argv) > 1 else RAMP_CONVERSIONS
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = ramp_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], RAMP_CONVERSIONS)
-    for name, value in figures(simulate(deck, folder), vdd).items():
+    deck = ramp_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], count)
+    for name, value in figures(simulate_deck(deck, folder, "stage"), vdd).items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

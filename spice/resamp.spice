@@ -9,31 +9,67 @@
 * ------------------------------------------------------------------
 
 * input pair
-XM1  outp inp sp  vss sg13_lv_nmos w=100u l=0.2u ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u  $ gm near 12 mS at 0.92 mA, 72 fF on each top plate
-XM2  outn inn sn  vss sg13_lv_nmos w=100u l=0.2u ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u  $ matched to XM1, separate draw
+* Each side is two units of half the width for the ABBA row of the
+* layout. Every unit has sources on both outer strips, so its as and ps
+* are larger than the half of the unsplit device.
+XM1A outp inp sp  vss sg13_lv_nmos w=75u l=0.3u ng=6  as=18p    ad=14.25p ps=102.88u pd=77.28u  $ half of XM1, 150u at 0.3 um: compression 1.30% at slow_cold and 1.15% at fast_hot, 1.56% and 1.49% at 0.2 um
+XM1B outp inp sp  vss sg13_lv_nmos w=75u l=0.3u ng=6  as=18p    ad=14.25p ps=102.88u pd=77.28u  $ half of XM1
+XM2A outn inn sn  vss sg13_lv_nmos w=75u l=0.3u ng=6  as=18p    ad=14.25p ps=102.88u pd=77.28u  $ half of XM2, matched to XM1, separate draw
+XM2B outn inn sn  vss sg13_lv_nmos w=75u l=0.3u ng=6  as=18p    ad=14.25p ps=102.88u pd=77.28u  $ half of XM2
 
 * split tails
-XM3  sp   vbn vss vss sg13_lv_nmos w=160u l=0.3u ng=20 as=32.8p  ad=30.4p  ps=184.2u pd=167.6u  $ Vdsat 0.17 V at slow_hot, 50 x XN3
-XM4  sn   vbn vss vss sg13_lv_nmos w=160u l=0.3u ng=20 as=32.8p  ad=30.4p  ps=184.2u pd=167.6u  $ matched to XM3
+* Each tail is two units of half the width for the ABBA row.
+XM3A sp   vbn vss vss sg13_lv_nmos w=96u l=0.3u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u $ half of XM3, 192u: Vdsat 0.16 V at slow_hot, 50 x XN3
+XM3B sp   vbn vss vss sg13_lv_nmos w=96u l=0.3u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u $ half of XM3
+XM4A sn   vbn vss vss sg13_lv_nmos w=96u l=0.3u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u $ half of XM4, matched to XM3
+XM4B sn   vbn vss vss sg13_lv_nmos w=96u l=0.3u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u $ half of XM4
 
 * loads and degeneration
-XRL1 vdd  outp vss rppd w=2u l=2.9u  b=0  $ 410 ohm, tau near 0.72 ns with 1.3 pF at the slow corners
-XRL2 vdd  outn vss rppd w=2u l=2.9u  b=0
-XRS  sp   sn   vss rppd w=2u l=0.76u b=0  $ 133 ohm, A near 2.26 at typ
+* Each load is two parallel segments of half the width, interleaved in the
+* layout. 2.915u keeps the pair within 0.1% of the 2u wide load, because
+* two narrow bodies have more width offset and the same head resistance.
+XRL1A vdd outp vss rppd w=1u l=2.915u b=0  $ half of the 410 ohm load, tau near 0.72 ns with 1.3 pF at the slow corners
+XRL1B vdd outp vss rppd w=1u l=2.915u b=0  $ half of XRL1
+XRL2A vdd outn vss rppd w=1u l=2.915u b=0  $ half of XRL2
+XRL2B vdd outn vss rppd w=1u l=2.915u b=0  $ half of XRL2
+XRS  sp   sn   vss rppd w=2u l=0.76u b=0  $ 133 ohm, G between 1.83 (slow_hot) and 2.13 (slow_cold)
 
 * ------------------------------------------------------------------
 * constant-gm bias
 * ------------------------------------------------------------------
 
+* 60% of RB is rsil. Its temperature coefficient lifts the tail from
+* 0.58 to 0.75 mA at slow_cold and holds it at 0.78 mA at slow_hot, where
+* the headroom is. Both parts sit in series inside the loop, so the core
+* keeps a single operating point besides zero current.
+
 XP1  gp   gp   vdd vdd sg13_lv_pmos w=8u   l=0.5u ng=2 as=2.72p  ad=1.52p  ps=17.36u pd=8.76u   $ mirror unit, 16 uA at typ
 XP2  vbc  gp   vdd vdd sg13_lv_pmos w=8u   l=0.5u ng=2 as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
-XN1  vbc  vbc  vss vss sg13_lv_nmos w=1.5u l=0.2u  ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ pair length, so the pair's gm follows 1/RB
+XN1  vbc  vbc  vss vss sg13_lv_nmos w=1.5u l=0.2u  ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ core diode
 XN2  gp   vbc  rb  vss sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p  ad=1.14p  ps=13.36u pd=6.76u   $ K = 4
-XRB  rb   vss  vss rppd w=1u l=25u b=0                                                         $ 6.5 kohm, same rppd as the loads
+
+* XRB and XRV are rppd segments interleaved in one row. Each segment has
+* its own two heads, so no common length holds both totals with a few
+* segments. XRB's segments are 4.865u and XRV's 4.795u, within 0.03% of
+* one 10u and one 20u body at typ, and their ratio moves by 0.01% for a
+* 10% change of the head resistance.
+XRBA rb   rb1  vss rppd w=1u l=4.865u b=0                                                      $ 2.6 kohm in two
+XRBB rb1  rbs  vss rppd w=1u l=4.865u b=0
+
+* XRB2 is eight straight rsil segments in series. A drawn meander would
+* be compared as longer than its PCell length.
+XRB2A rbs rs1  vss rsil w=0.5u l=34.27u b=0                                                    $ 3.9 kohm in eight, +3100 ppm/K
+XRB2B rs1 rs2  vss rsil w=0.5u l=34.27u b=0
+XRB2C rs2 rs3  vss rsil w=0.5u l=34.27u b=0
+XRB2D rs3 rs4  vss rsil w=0.5u l=34.27u b=0
+XRB2E rs4 rs5  vss rsil w=0.5u l=34.27u b=0
+XRB2F rs5 rs6  vss rsil w=0.5u l=34.27u b=0
+XRB2G rs6 rs7  vss rsil w=0.5u l=34.27u b=0
+XRB2H rs7 vss  vss rsil w=0.5u l=34.27u b=0
 
 * tail gate
-XP3  vbn  gp   vdd vdd sg13_lv_pmos w=8u   l=0.5u ng=2 as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
-XN3  vbn  vbn  vss vss sg13_lv_nmos w=3.2u l=0.3u  ng=1 as=1.088p ad=1.088p ps=7.08u  pd=7.08u   $ tail unit
+XP3  vbn  gp   vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u  $ 1.2 units, 1.06 mA tail at typ
+XN3  vbn  vbn  vss vss sg13_lv_nmos w=3.84u l=0.3u ng=1 as=1.306p ad=1.306p ps=8.36u  pd=8.36u   $ tail unit
 
 * ------------------------------------------------------------------
 * common-mode replica
@@ -41,11 +77,14 @@ XN3  vbn  vbn  vss vss sg13_lv_nmos w=3.2u l=0.3u  ng=1 as=1.088p ad=1.088p ps=7
 
 * The replica sits at the pair's current density, so vcma is one Vgs of the
 * pair above a drop across XRV. That drop is a constant-gm current times
-* rppd, which follows the tail's Vov, and leaves 51 mV above the tail's
+* rppd, which follows the tail's Vov, and leaves 41 mV above the tail's
 * Vdsat at the worst output.
 XP4  vcma gp   vdd vdd sg13_lv_pmos w=24u  l=0.5u ng=6 as=5.76p  ad=4.56p  ps=34.88u pd=26.28u  $ three mirror units
-XN4  vcma vcma rv  vss sg13_lv_nmos w=6u   l=0.2u ng=2 as=2.04p  ad=1.14p  ps=13.36u pd=6.76u   $ pair device at the pair's current density
-XRV  rv   vss  vss rppd w=1u l=20u b=0                                                         $ 5.2 kohm
+XN4  vcma vcma rv  vss sg13_lv_nmos w=7.5u l=0.3u  ng=2 as=2.55p  ad=1.425p ps=16.36u pd=8.26u   $ pair length at the pair's current density
+XRVA rv   rv1  vss rppd w=1u l=4.795u b=0                                                      $ 5.2 kohm in four
+XRVB rv1  rv2  vss rppd w=1u l=4.795u b=0
+XRVC rv2  rv3  vss rppd w=1u l=4.795u b=0
+XRVD rv3  vss  vss rppd w=1u l=4.795u b=0
 XCD  vcma vss  cap_cmim w=40u l=40u                                                            $ 2.4 pF, absorbs the top-plate kick each phi1
 
 * ------------------------------------------------------------------

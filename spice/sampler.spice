@@ -60,6 +60,9 @@ Xoffbp   midp    rel     vss     vss     sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p
 Xwonp    wellp   gatep   inp     wellp   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ well follows the input in phi1
 Xwoffp   wellp   rel     vss     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ well grounded once the gate is down to vdd
 
+* isolated well
+Xisop    wellp   vdd     vss     isolbox w=16u l=6u                                                                              $ p-well and n-tub junctions, 16 x 6 um estimated for 22 fingers in one row
+
 * ------------------------------------------------------------------
 * n side
 * ------------------------------------------------------------------
@@ -92,5 +95,8 @@ Xoffbn   midn    rel     vss     vss     sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p
 * well switching
 Xwonn    welln   gaten   inn     welln   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ well follows the input in phi1
 Xwoffn   welln   rel     vss     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ well grounded once the gate is down to vdd
+
+* isolated well
+Xison    welln   vdd     vss     isolbox w=16u l=6u                                                                              $ matches isop
 
 .ends sampler

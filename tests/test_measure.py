@@ -176,3 +176,59 @@ def test_average_power_outside_the_record_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         measure.average_power_mw(time, np.ones(11), 0.0, 2e-6)
+
+
+# ------------------------------------------------------------------
+# DAC weight and compression
+# ------------------------------------------------------------------
+
+def ramp_transfer(weight, gain=2.1, cubic=-0.3, offset=0.004, count=41):
+    """A full-scale ramp through an ideal sub-ADC with alternating PN; the DAC level
+    carries weight against the input, and y = offset + gain r + cubic r^3."""
+    sampled = np.linspace(-1, 1, count)
+    thresholds = np.array([(2 * k - 7) / 7 for k in range(1, 7)])
+    therm = (sampled[:, None] > thresholds).astype(int)
+    pn = np.arange(count) % 2
+    coarse = measure.coarse_level(therm, pn)
+    residue = sampled - weight * coarse
+    return sampled, coarse, offset + gain * residue + cubic * residue ** 3, residue
+
+
+@pytest.mark.parametrize("weight", [0.994, 1.004])
+def test_dac_weight_of_a_known_transfer(weight):
+    sampled, coarse, output, _ = ramp_transfer(weight)
+    assert measure.dac_weight(sampled, coarse, output) == pytest.approx(weight, abs=1e-7)
+
+
+def test_figures_against_the_fitted_residue_match_the_true_one():
+    sampled, coarse, output, residue = ramp_transfer(0.994)
+    fitted = sampled - measure.dac_weight(sampled, coarse, output) * coarse
+    assert measure.nonlinearity_pct(fitted, output) == pytest.approx(measure.nonlinearity_pct(residue, output), rel=1e-4)
+    assert measure.gain_error_pct(fitted, output) == pytest.approx(measure.gain_error_pct(residue, output), abs=1e-4)
+    # against x - D the DAC's scale error scatters the transfer and hides the bend
+    assert measure.nonlinearity_pct(sampled - coarse, output) != pytest.approx(measure.nonlinearity_pct(residue, output), rel=0.05)
+
+
+def test_dac_weight_needs_a_moving_dac():
+    sampled = np.linspace(-0.1, 0.1, 20)
+    with pytest.raises(MeasureError):
+        measure.dac_weight(sampled, np.full(20, 1 / 7), 2 * sampled)
+
+
+def test_dac_weight_refuses_a_garbled_input():
+    sampled, coarse, output, _ = ramp_transfer(0.994)
+    output[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.dac_weight(sampled, coarse, output)
+
+
+@pytest.mark.parametrize("cubic, expected", [(-0.3, 1.16618), (0.3, -1.16618), (-0.6, 2.33236)])
+def test_compression_of_a_known_cubic(cubic, expected):
+    residue = uniform_residue()
+    assert measure.compression_pct(residue, 2.1 * residue + cubic * residue ** 3) == pytest.approx(expected, rel=1e-4)
+
+
+def test_compression_needs_both_ends():
+    residue = np.linspace(-FULL, 0.1, 50)
+    with pytest.raises(MeasureError):
+        measure.compression_pct(residue, 2 * residue)
