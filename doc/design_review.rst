@@ -84,7 +84,7 @@ signoff/pending until then.
      - serious
      - Capacitive front end sampling on phi1e, stepping to the taps in phi2,
        so one pair sees x minus its threshold at vcma.
-     - comparator (offset_mv and all six offsets)
+     - comparator (offset1_mv to offset6_mv)
    * - R10
      - The noise factor left out the split tails.
      - serious
@@ -113,8 +113,9 @@ signoff/pending until then.
    * - R15
      - The comparator bench could print only comparator 6.
      - minor
-     - One slow ramp across all six thresholds.
-     - comparator (offset1_mv to offset6_mv)
+     - One slow ramp across all six thresholds, later a search per
+       comparator (T2).
+     - comparator_offset_1 to comparator_offset_6
    * - R16
      - The whole-stage run time was never measured.
      - minor
@@ -163,3 +164,119 @@ A second reading of the plan and specification found the cases below.
      - A static latency parameter delays therm and the PN bit together,
        and logic_bench runs latencies of zero and several clocks.
      - logic_bench; later, with the logic (pending)
+
+3. Review of the first cut
+==========================
+
+The landed first cut was read as a designer would (netlists, benches and a
+clean-clone CI run), and a fresh reading of the plan looked for faults
+between its parts. The cases below were fixed in the plan and in the
+design. The model and the calibration logic are not built yet, so T6 and
+T7 are carried by their pending rows.
+
+.. list-table:: First-cut review cases
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - comparator_post printed offset_mv for comparator 6 alone, so
+       comparators 1 to 5 were held to nothing.
+     - serious
+     - Six rows, comparator_offset_1 to comparator_offset_6, on
+       offset1_mv to offset6_mv of the same 30 samples.
+     - comparator_offset_1 to comparator_offset_6
+   * - T2
+     - The staircase stepped 4 to 15 mV near the trip points, so a 25 mV
+       reading stood for 20 to 30 mV. The mean offsets also pulled the
+       outer thresholds up to 8 mV toward zero.
+     - serious
+     - A binary search per comparator to 1 mV with its tap partner on the
+       same input (43 s of CPU a sample), and two ladders so that a
+       partner's plate step never lands on this comparator's tap. The
+       window is +/-250 mV, because a fault clamped at +/-45 mV read the
+       same in every sample and was refused as not measured.
+     - comparator; tests/test_comparator_post.py; fault ladder_tap_swap
+   * - T3
+     - The startup bench read xm3 inside each copy, which extraction
+       renames and the common-centroid split removes.
+     - serious
+     - current_ratio is each copy's supply current over its forced
+       operating point's; the bias fault removes the start-up from the
+       layout too.
+     - startup; fault bias_no_startup
+   * - T4
+     - The layout fault patched layout/resamp.py, but the GDS came from
+       make layout, so the copy would test the unpatched GDS.
+     - serious
+     - The fault carries build = "make layout".
+     - fault layout_swap in signoff/resamp.toml
+   * - T5
+     - The 66-conversion sine waited behind the 30 comparator samples and
+       did not finish in the command's 30 minutes, so CI failed.
+     - serious
+     - Locked rows ordered longest bench first, a 32-conversion sine at
+       18.75 MHz, a 20-conversion stage ramp, both compared with their
+       longer forms.
+     - README Section 4; make lengths
+   * - T6
+     - The model's offset pattern would lower its best-fit slope by about
+       0.4% by itself.
+     - serious
+     - The stage bench will drive the model with its own ramp's inputs,
+       codes and PN bits, without the pattern.
+     - model_agreement, pending with the model
+   * - T7
+     - 16-bit coefficient ports could not hold 2^-21 steps.
+     - serious
+     - 24-bit integrators and ports.
+     - logic_bench, pending with the logic
+   * - T8
+     - The DAC's levels sit 0.5% below the input's scale (ladder current
+       through the 5 ohm reference sources), which scattered the transfer
+       against x - D and hid its curvature.
+     - serious
+     - Gain, nonlinearity and compression are taken against x - g D with
+       g fitted in the same least-squares fit.
+     - stage (dac_weight, gain_error, nonlinearity, compression);
+       tests/test_measure.py
+   * - T9
+     - Refitted that way, slow_cold compression was 2.5%, which leaves the
+       calibrated SNDR no margin.
+     - serious
+     - Pair at 0.3 um, bias resistor 60% rsil (0.75 mA tail at
+       slow_cold), compression at most 1.5% at every corner.
+     - compression (project row); transfer bench
+   * - 3
+     - The sampler put 1.37 V across a cascode's gate and well at the
+       phi1 rise at fast_hot, and up to 1.094 vdd elsewhere at the other
+       corners.
+     - serious
+     - Well junctions modelled, local timing rebuilt (1.024 vdd at worst);
+       not closed.
+     - sampler_stress (project row, pending)
+   * - 4
+     - The isolated p-wells of the sampler had no junctions in the
+       schematic.
+     - minor
+     - The kit's isolbox on each well (16 x 6 um estimated).
+     - stress, sine, stage
+   * - 7
+     - The datasheet described a 48-conversion ramp while the bench ran
+       40.
+     - minor
+     - Every bench description and figure is taken from the code and the
+       run named beside it.
+     - datasheet Section 7
+   * - 8
+     - FULL_SCALE_VOLTS was defined three times and the edge-pairing loop
+       twice.
+     - minor
+     - One constant in benchgen; the comparator search no longer pairs
+       edges.
+     - unit tests
+

@@ -62,6 +62,30 @@ schematic block runs at the corner named.
    which would have moved vcma. The replica device was narrowed to 6 um to
    keep the pair's current density.
 
+1.9 Flatter bias moved the gain with it
+   A bias resistor wholly of rsil flattened the tail current over the
+   corners, but its temperature coefficient also moved the gain: +11.6% at
+   slow_cold while slow_hot needed about 8% more, so no single Rs kept both
+   within 9%. The bias resistor is now 60% rsil in series with rppd, with
+   the tail mirror at 1.2 units (0.75 mA at slow_cold instead of 0.58 mA).
+
+1.10 Compression rose with current on a short pair
+   With a 0.2 um pair the fast_hot compression grew with the tail current
+   (1.35% at 1.36 mA, 2.79% at 1.62 mA), and a wider pair helped typical
+   but hurt slow_cold. The pair moved to 0.3 um, which gives 1.30% at
+   slow_cold and 1.15% at fast_hot on the transfer bench.
+
+1.11 rhigh in the degeneration
+   A share of rhigh in Rs evened out the gain over the corners but raised
+   the fast_hot compression to 1.47 to 1.62%. It was dropped.
+
+1.12 Transfer bench read next to a clock edge
+   The transfer bench first read the DAC level 0.1 ns before phi2 fell.
+   With steps of up to 200 ps the interpolation took in the edge and moved
+   the levels by up to 2.6e-3 with the code, which halved the apparent
+   slow_cold compression. The sampled input is now read at 11.5 ns and the
+   DAC level at 23 ns into the conversion.
+
 2. Bench environment
 ====================
 
@@ -115,8 +139,8 @@ schematic block runs at the corner named.
 
 3.4 Taps pulled toward mid-supply
    The wider switches' channel charge pulled each tap toward mid-supply and
-   raised the offsets to 10 to 16 mV. Half-size dummy switches on the taps
-   return that charge, and the ladder segments were halved to 250 ohm so
+   raised the offsets to 10 to 16 mV. Dummy switches of the same size on the
+   taps return that charge, and the ladder segments were halved to 250 ohm so
    that the taps recover before clkc. The ladder draws 286 uA, and the 5 ohm
    reference sources shrink the thresholds by about 2 mV more.
 
@@ -126,6 +150,32 @@ schematic block runs at the corner named.
    1:2.5 NMOS to PMOS ratio equalises them at typical and fast_hot. At
    slow_cold the NMOS is still weak, and comparators 3 and 4 sit near
    13 mV there.
+
+3.6 Outer thresholds pulled toward zero
+   The 30 mismatch samples showed mean offsets of +6.7 to -7.7 mV whose
+   signs pulled the outer thresholds toward zero. Comparator k's own plates
+   barely move at its trip point, but its partner's plate on the same tap
+   steps by the whole threshold, up to 0.36 V, and the two plates together
+   draw a charge that squeezes every tap toward mid-supply. A probe at
+   comparator 1's trip showed tap1 - tap6 short by 10.4 mV after phi2 and
+   still by 3.9 mV at clkc, on top of 2.0 mV of reference droop. Halving
+   the tap switches, halving the tap capacitors and halving the ladder all
+   left 4 to 7 mV. The sub-ADC now has two ladders of 3.5 kohm at the same
+   total current, one for the plates that track inp and one for those that
+   track inn, so a partner's plate step no longer lands on a tap that this
+   comparator uses. The nominal offsets at typical fell to 0.5 mV.
+
+3.7 Offsets quantized by the staircase
+   The staircase bench stepped 4 to 15 mV near each trip point, so a
+   reading stood for a band of 5 to 10 mV. It became a binary search per
+   comparator, one conversion for each decision, to 1 mV.
+
+3.8 Ladder fault read as not measured
+   With the search window at +/-45 mV, the exchanged taps clamped
+   comparator 1 at the window's edge in every sample, and the sign-off
+   refused a row whose samples are all equal as not measured. The window is
+   +/-250 mV, so a comparator on the wrong tap reads its own trip point
+   (about 141 mV) and fails by value.
 
 4. Benches
 ==========
@@ -149,3 +199,56 @@ schematic block runs at the corner named.
    whole-stage runs stepped at 20 ps throughout and 4 conversions cost
    103 s. A 200 ps maximum step halves that with held residues equal within
    0.25 mV.
+
+4.4 Startup bench probed an inner device
+   The startup bench read the tail current of xm3 inside each copy, which
+   the extracted amplifier renames and the common-centroid split removes.
+   It now reads each copy's own supply current against the forced
+   operating point's.
+
+4.5 Start-up fault hidden by the layout
+   Once the stage simulated the extracted amplifier, a patch that removed
+   the start-up devices from the schematic alone changed nothing, because
+   the layout still drew them. The fault now removes them from the layout
+   script too and rebuilds the layout (build = "make layout").
+
+5. Layout
+=========
+
+5.1 Tap ring corners (pSD.b)
+   Tap pieces 0.3 um apart left their pSD 0.24 um apart. The gap is 0.4 um.
+
+5.2 Dummy gate tie (M1.b)
+   The tie left a notch 0.13 um from the end of the gate bar. The tie is
+   drawn into the bar.
+
+5.3 Pin labels (Pin.f)
+   Pin boxes ran past the ends of their wires. The labels sit on the wires.
+
+5.4 Resistor heads (pSD.b)
+   An rppd head's pSD sat 0.26 um from the ptap row. The array moved up
+   0.4 um.
+
+5.5 Single-strip terminals (M1.d, M2.d)
+   Terminals of one strip were under the minimum metal area. They get
+   taller Metal1 and 0.5 um Metal2 pads. The same pads on every strip broke
+   Metal2 spacing on the 0.6 um track pitch, so only single strips get them.
+
+5.6 Decoupling capacitor tabs (M4.b)
+   Two stacked via pads of the vss tab were too close, and the vss Metal5
+   tab touched the vcma Metal5 island, a short found by reading the script
+   before LVS. The pads are joined with Metal3 and Metal4 bars and the tabs
+   sit 2 um apart.
+
+5.7 Bias columns on one x
+   A PMOS and an NMOS column of the bias landed at the same x, so their
+   Via3 overlapped. The PMOS row is shifted, and the script stops when two
+   columns meet.
+
+5.8 Series resistors with equal segments
+   Every rppd segment carries its own two heads, and 20 um of body is not
+   twice 10 um once the heads count, so equal segments could not hold both
+   XRB and XRV within 0.2% with a practical count. XRB has two segments of
+   4.865 um and XRV four of 4.795 um, which hold both totals within 0.03%
+   at typical and keep their centroids together.
+

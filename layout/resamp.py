@@ -19,7 +19,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 PAIR_W,  PAIR_L,  PAIR_NG  = 75,    0.3,   6    # XM1A/B, XM2A/B
 TAIL_W,  TAIL_L,  TAIL_NG  = 96,    0.3,   12   # XM3A/B, XM4A/B
 DUMMY_NG                   = 2
-LOAD_W,  LOAD_L            = 1,     2.915       # XRL1A/B, XRL2A/B
+LOAD_W,  LOAD_L            = 1,     3.05        # XRL1A/B, XRL2A/B
 DEGEN_W, DEGEN_L           = 2,     0.76        # XRS
 BIAS_W                     = 1                  # XRBA/B, XRVA..D
 RB_L,    RV_L              = 4.865, 4.795

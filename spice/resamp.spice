@@ -26,13 +26,13 @@ XM4B sn   vbn vss vss sg13_lv_nmos w=96u l=0.3u ng=12 as=20.64p ad=18.24p ps=117
 
 * loads and degeneration
 * Each load is two parallel segments of half the width, interleaved in the
-* layout. 2.915u keeps the pair within 0.1% of the 2u wide load, because
-* two narrow bodies have more width offset and the same head resistance.
-XRL1A vdd outp vss rppd w=1u l=2.915u b=0  $ half of the 410 ohm load, tau near 0.72 ns with 1.3 pF at the slow corners
-XRL1B vdd outp vss rppd w=1u l=2.915u b=0  $ half of XRL1
-XRL2A vdd outn vss rppd w=1u l=2.915u b=0  $ half of XRL2
-XRL2B vdd outn vss rppd w=1u l=2.915u b=0  $ half of XRL2
-XRS  sp   sn   vss rppd w=2u l=0.76u b=0  $ 133 ohm, G between 1.83 (slow_hot) and 2.13 (slow_cold)
+* layout. 3.05u centres the extracted stage gain, which came out 1.5% below
+* the schematic's, between slow_hot and slow_cold.
+XRL1A vdd outp vss rppd w=1u l=3.05u b=0   $ half of the 422 ohm load, tau near 0.74 ns with 1.3 pF at the slow corners
+XRL1B vdd outp vss rppd w=1u l=3.05u b=0   $ half of XRL1
+XRL2A vdd outn vss rppd w=1u l=3.05u b=0   $ half of XRL2
+XRL2B vdd outn vss rppd w=1u l=3.05u b=0   $ half of XRL2
+XRS  sp   sn   vss rppd w=2u l=0.76u b=0  $ 133 ohm, G between 1.87 (slow_hot) and 2.17 (slow_cold) on the schematic
 
 * ------------------------------------------------------------------
 * constant-gm bias
