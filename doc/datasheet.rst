@@ -15,13 +15,18 @@ input is sampled on the bottom plates of a seven-element capacitor DAC by
 bootstrapped switches, and on the front-end capacitors of six StrongARM
 comparators on the same edge (phi1e). In the amplify phase each DAC element
 is driven to a reference by its comparator, the seventh by a PN bit, and an
-open-loop degenerated amplifier drives the residue y = G (x - D_a - p/7)
-onto the next stage's 1.2 pF capacitors. G is about 2 and positive. The
-amplifier's gain and cubic error are left for the background calibration,
-which is not built yet.
+open-loop degenerated amplifier drives the residue y = G (x - g D) onto the
+next stage's 1.2 pF capacitors, where D = (d1 + ... + d6 + p)/7. G is about
+2 and positive. The amplifier's gain and cubic error are left for the
+background calibration, which is not built yet.
 
 All analog figures use x = V_diff / 0.5 V, so the input and the backend
 range are both +/-1. Comparator k (k = 1 to 6) has the threshold (2k-7)/7.
+g, the DAC's weight against the input's, is 0.994 to 0.995 at every corner:
+the sub-ADC's ladders draw 286 uA through the 5 ohm reference sources, so
+the DAC's levels sit about 0.55% inside the input's scale. This is a
+full-scale error that scales every code alike, and the calibration keeps it
+(the PN element carries the same weight).
 
 2. Pins
 =======
@@ -56,7 +61,34 @@ The stage's pins are listed below.
      - supply
      - 1.2 V analog and logic supply
 
-3. Timing
+3. Operating conditions
+=======================
+
+The stage is specified over the conditions below. The four locked corners
+combine them as typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow
+passives), slow_hot (ss, 1.08 V, 85 C, slow passives) and fast_hot (ff,
+1.32 V, 85 C, fast passives).
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - references
+     - 0.85 V and 0.35 V through 5 ohm each
+   * - input source
+     - 25 ohm and 2 pF per side, 0.60 V common mode
+   * - clock
+     - 40 MHz, 100 ps edges from 50 ohm
+   * - load
+     - next stage: 64 um / 160 um transmission gate and 1.2 pF cap_cmim per
+       side, sampling on its bottom plates
+
+4. Timing
 =========
 
 The phases are made from clk by kit standard cells in clockgen. Their order
@@ -80,7 +112,7 @@ within one conversion is given below.
    * - clk rises
      - flip-flops capture t1 to t6 and the next PN bit
 
-4. Blocks
+5. Blocks
 =========
 
 The leaf cells and their main sizes are listed below. Each cell file gives
@@ -92,132 +124,32 @@ the reason for every size beside the device.
    * - Cell
      - Design
    * - sampler
-     - one bootstrap circuit per side, seven 3.5 um NMOS switches in a
-       switched well, 32 to 47 ohm per side over the corners
+     - one bootstrap circuit per side, seven 3.5 um NMOS switches in an
+       isolated p-well (the kit's isolbox, 16 x 6 um estimated), local
+       phases that sequence plate grounding, gate discharge and boost
+       release; 31 to 47 ohm per side over the corners
    * - cdac
      - seven 300 fF cap_cmim units per side, PMOS 12 um and NMOS 10 um
        drivers gated by phi2, 100 um PMOS top-plate switches, 10 pF
        decoupling per reference
    * - ladder
-     - seven 250 ohm rppd segments (1.75 kohm), 2 pF on each tap
+     - seven 500 ohm rppd segments (3.5 kohm), 2 pF on each tap; the
+       sub-ADC has two, one for the plates that track inp and one for
+       those that track inn
    * - comparator
      - two 100 fF front-end capacitors, 6/10 um track switches, 16/40 um
-       tap switches with half-charge dummies on the taps, 1/2 um top-plate
+       tap switches with equal dummies on the taps, 1/2 um top-plate
        switches, one StrongARM pair of 2 um / 0.5 um
    * - clockgen
      - kit cells: non-overlapping phases, phi1e lead, clkc 0.9 ns after
        phi2 (two delay cells), seven flip-flops
    * - resamp
-     - 100 um / 0.2 um NMOS pair, split 0.92 mA tails, 410 ohm rppd loads,
-       133 ohm rppd degeneration, constant-gm bias with start-up, vcma
-       replica with 2.4 pF
+     - 150 um / 0.3 um NMOS pair, split tails of 1.06 mA at typical
+       (0.75 mA at slow_cold), 422 ohm rppd loads, 133 ohm rppd
+       degeneration, constant-gm bias whose resistor is 60% rsil, start-up,
+       vcma replica with 2.4 pF
 
-5. Performance
-==============
-
-The whole stage's figures on the schematic netlists, from the sign-off run
-in a clean clone, are given below by corner. Section 1 of the README holds
-the same table with the rows' limits.
-
-.. list-table:: Stage figures (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - SNDR of a -1 dBFS, 19.375 MHz sine, rebuilt (dB)
-     - 85.95
-     -
-     -
-     -
-   * - worst rebuilt ramp sample (12-bit LSB)
-     - 0.45
-     - 1.00
-     - 0.66
-     - 1.15
-   * - stage gain error against 2 (%)
-     - -1.13
-     - -1.97
-     - -6.78
-     - -2.83
-   * - deviation from the best-fit line at full residue (%)
-     - 0.48
-     - 0.62
-     - 0.51
-     - 0.47
-   * - largest residue of the ramp
-     - 0.57
-     - 0.57
-     - 0.54
-     - 0.56
-   * - analog power, supply and references (mW)
-     - 2.70
-     -
-     -
-     -
-   * - settling error 10 ns into phi2, worse order (mV)
-     -
-     - 0.22
-     - 0.07
-     -
-   * - input-referred noise, .noise estimate (uV rms)
-     - 102
-     - 84
-     - 106
-     - 120
-   * - bias current after start-up and kick, over forced
-     - 1.000
-     - 1.000
-     - 1.000
-     - 1.000
-
-The noise estimate adds the sampled track-phase noise across the DAC (67 uV
-at typical) to the amplifier's output noise on the next stage's capacitors
-(153 uV at typical), referred to the input by the stage gain of the same
-deck. The frozen-phase operating point of the noise deck puts the top plates
-at vcma (0.717 V at typical), within 6 mV of their common mode in phi2 of a
-whole-stage transient.
-
-The comparator offsets over 30 fixed-seed mismatch samples at typical are
-given in the README. Block figures from the design runs (sampler 32 to
-47 ohm per side, top-plate attenuation 0.91 to 0.92, clkc 0.9 ns after phi2
-at typical and 1.2 to 1.4 ns at the slow corners) come from scratch
-schematic runs of each block.
-
-6. Verification
-===============
-
-Every figure comes from ngspice with the kit's PSP, rppd and cap_cmim models,
-run by the sign-off command on the schematic netlists. The benches are
-listed below.
-
-.. list-table:: Benches
-   :header-rows: 1
-
-   * - Bench
-     - Form
-   * - stage
-     - 48-conversion full-scale ramp of the whole stage with a seeded PN
-       sequence, every corner
-   * - sine
-     - 64 conversions of a -1 dBFS sine at 19.375 MHz, typical corner
-   * - settling
-     - a full residue of one sign then of the other, each held in a 40 ns
-       phi2, slow corners
-   * - noise
-     - .noise of the amplify phase (DAC, amplifier, next stage) and of the
-       track phase (sampler and DAC); an estimate, because ngspice has no
-       periodic noise analysis
-   * - comparator
-     - the sub-ADC on one staircase ramp, 30 mismatch samples at typical
-   * - startup
-     - the amplifier and bias with supply ramps of 100 ns and 10 us, then a
-       current kick
-
-The benches' source impedances, references, edges and next-stage load are
-those of the specification's environment: 25 ohm and 2 pF per input side,
-5 ohm references, 100 ps edges from 50 ohm, and a next stage of a 64 um /
-160 um transmission gate and 1.2 pF per side. The next stage samples on its
-bottom plates, 0.5 ns before clk rises, and tracks from 1 ns after clk falls.
+The bias resistor is 2.6 kohm of rppd in series with 3.9 kohm of rsil.
+rsil's positive temperature coefficient lifts the tail current at the cold
+corner, where the constant-gm core alone fell to 0.58 mA and the cubic
+compression reached 2.5%.
