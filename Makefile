@@ -14,15 +14,15 @@ CORNER  ?= typ
 # main job: the whole stage converting a sine at typical
 all: sine
 
-sine: decks
+sine: decks layout
 	$(SIGNOFF) sim signoff/lovresidue.toml sine --corner $(CORNER) --out build/sim/sine
 
 # one bench at one corner, as in: make bench BENCH=settling CORNER=slow_hot
-bench: decks
+bench: decks layout
 	$(SIGNOFF) sim signoff/lovresidue.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 # charge-domain transfer of DAC, amplifier and load, as in: make transfer CORNER=slow_cold
-transfer:
+transfer: layout
 	$(SIGNOFF) sim signoff/lovresidue.toml transfer --corner $(CORNER) --out build/sim/transfer-$(CORNER)
 
 # generated bench decks must match their generator
@@ -64,7 +64,7 @@ layout:
 # and the layout picture
 plots:
 	$(LAYOUT_PYTHON) layout/resamp.py build/layout/resamp.gds doc/figures/resamp_layout.png
-	$(PYTHON) -m lovresidue.plots build/sim/stage/spec/stage/typ/stage.txt 1.2 "stage ramp, schematic, typ"
+	$(PYTHON) -m lovresidue.plots build/sim/stage/spec/stage/typ/stage.txt 1.2 "stage ramp, extracted amplifier, typ"
 
 # shortened stage and sine benches against their longer forms, at CORNER
 lengths: decks

@@ -153,3 +153,434 @@ The bias resistor is 2.6 kohm of rppd in series with 3.9 kohm of rsil.
 rsil's positive temperature coefficient lifts the tail current at the cold
 corner, where the constant-gm core alone fell to 0.58 mA and the cubic
 compression reached 2.5%.
+
+6. Performance
+==============
+
+The stage's figures per corner are given below. They come from the
+clean-clone run of ``.ci/run`` at commit 54d39f9, whose sign-off runs
+simulate the amplifier extracted from its layout and every other block as
+its schematic, with junction areas and estimated wire loads. The limits are
+the specification's. The noise is an estimate from .noise, because ngspice
+has no periodic noise analysis.
+
+.. list-table:: Stage figures (extracted amplifier, other blocks schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - SNDR of a -1 dBFS, 18.75 MHz sine, rebuilt (dB)
+     - at least 64
+     - 76.82
+     -
+     -
+     -
+   * - worst rebuilt ramp sample (12-bit LSB)
+     - at most 4
+     - 0.99
+     - 1.30
+     - 1.31
+     - 1.13
+   * - stage gain error against 2 (%)
+     - +/-10
+     - 2.28
+     - 7.85
+     - -6.87
+     - -3.42
+   * - deviation from the best-fit line at full residue (%)
+     - at most 2
+     - 0.49
+     - 0.45
+     - 0.55
+     - 0.57
+   * - DAC weight g against the input
+     -
+     - 0.9945
+     - 0.9943
+     - 0.9945
+     - 0.9941
+   * - largest residue of the ramp
+     - at most 1
+     - 0.59
+     - 0.64
+     - 0.54
+     - 0.56
+   * - analog power, supply and references (mW)
+     - at most 4.4
+     - 3.04
+     -
+     -
+     -
+   * - settling error 10 ns into phi2, worse order (mV)
+     - at most 0.5
+     -
+     - 0.27
+     - 0.09
+     -
+   * - input-referred noise, .noise estimate (uV rms)
+     - at most 130
+     - 101.6
+     - 82.1
+     - 106.0
+     - 120.5
+   * - bias current after start-up and kick, over forced
+     - 0.98 to 1.02
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - cubic compression at full residue, transfer bench (%)
+     - at most 1.5
+     - 0.98
+     - 1.27
+     - 1.19
+     - 1.26
+   * - sampler terminal voltage over vdd
+     - at most 1
+     - 1.019
+     - 1.023
+     - 1.018
+     - 1.018
+   * - amplifier alone: settling error 10 ns after a full-residue step (mV)
+     - at most 0.5
+     -
+     - 0.025
+     - 0.13
+     -
+
+Gain, nonlinearity and compression are taken against the residue that the
+amplifier sees, x - g D, with g fitted in the same least-squares fit. The
+compression is -b3 (2/7)^2 / b1 of a cubic fit on the transfer bench, which
+reads the residue on the DAC's bottom plates. The calibration needs it at
+1.5% or less (review case T9 gives the loop model).
+
+Every binding row holds with at least 10% margin but noise at fast_hot,
+which has 7%. The amplifier's output noise on the next stage's capacitors
+is nearly fixed (174 uV at fast_hot), so the input-referred figure falls only
+with gain, and 117 uV would need G of 2.07 at fast_hot. The gain spread
+over the corners (slow_cold 7.9% above slow_hot's -6.9%) then puts
+slow_cold past +9%, or costs compression through a shorter degeneration
+resistor. The sampled kT/C term (80 uV at fast_hot) is set by the DAC's seven
+300 fF units.
+
+The stage ramp reads 1.41 to 1.47% compression at the slow corners, because
+its cubic is fitted to 20 samples. The transfer bench's 28 samples spread
+evenly over the residue give the figures above.
+
+7. Comparator offsets
+=====================
+
+Each comparator's offset is found by a binary search to 1 mV over
++/-250 mV around its threshold, with its tap partner deciding on the same
+input, over 30 fixed-seed mismatch samples at typical (``.ci/run`` at
+commit 54d39f9, schematic). The results are given below.
+
+.. list-table:: Comparator offsets over 30 mismatch samples (typ)
+   :header-rows: 1
+
+   * - Comparator
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - 1
+     - 2.03
+     - 7.33
+     - -20.0
+     - 24.0
+   * - 2
+     - -0.43
+     - 5.99
+     - -18.4
+     - 17.5
+   * - 3
+     - 1.17
+     - 7.41
+     - -21.1
+     - 23.4
+   * - 4
+     - -3.90
+     - 7.71
+     - -27.0
+     - 19.2
+   * - 5
+     - -1.73
+     - 8.06
+     - -25.9
+     - 22.5
+   * - 6
+     - -1.27
+     - 10.55
+     - -32.9
+     - 30.4
+
+The first cut showed mean offsets of +6.7 to -7.7 mV that pulled the outer
+thresholds toward zero, because a partner's plate step on a shared tap
+squeezed every tap toward mid-supply until the latch fired. With one ladder
+for the inp plates and one for the inn plates the means are within 4 mV,
+and with no mismatch the six offsets read within 0.5 mV at typical and
+fast_hot. At slow_cold the front-end plates of comparators 3 and 4 are
+still short of their taps when the latch fires, and they read -16.5 mV
+with no mismatch (scratch run with the slow_cold clkc delay), which is
+listed in signoff/pending.
+
+8. Amplifier mismatch and range
+===============================
+
+The DAC, the amplifier and its load were run over 30 fixed-seed mismatch
+samples at typical with the transfer bench (``make mismatch``, the kit's
+mismatch models for MOS, rppd and cap_cmim, extracted amplifier). The
+results are given below.
+
+.. list-table:: DAC, amplifier and load over 30 mismatch samples (typ)
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - input-referred offset (mV)
+     - -0.38
+     - 1.60
+     - -3.85
+     - 2.60
+   * - gain error against 2 (%)
+     - 2.06
+     - 1.97
+     - -3.37
+     - 5.65
+   * - deviation from the best-fit line at full residue (%)
+     - 0.39
+     - 0.23
+     - 0.28
+     - 1.48
+   * - cubic compression at full residue (%)
+     - 1.19
+     - 0.65
+     - 0.94
+     - 4.31
+   * - amplifier supply current (mA)
+     - 2.21
+     - 0.20
+     - 1.78
+     - 2.76
+
+The compression is near 1.0% in 26 of the 30 samples. The four samples
+above 1.5% are those with the most supply current (2.51 to 2.76 mA):
+the larger drop across the loads lowers the outputs' common mode and
+squeezes the pair's headroom at the worst output. The current itself
+spreads by 9% because the constant-gm core devices are small, so the bias
+needs more area and the stack more headroom. Both are open items in
+signoff/pending.
+
+The kit's cap_cmim mismatch model scales a unit by 1 + 0.01 N / sqrt(A),
+where N is a standard normal draw and A the area in um2, so a 300 fF unit
+(14.075 um square, 198 um2) has a spread of 0.071% (one sigma).
+
+The range budget with these figures is given below, output-referred at the
+largest gain, 2 (1 + 0.0785 + 3 x 0.0197) = 2.275 (the slow_cold corner's
+stage gain plus three sigma of mismatch).
+
+.. list-table:: Range budget at G = 2.275
+   :header-rows: 1
+
+   * - Term
+     - Input (normalized)
+     - Output
+   * - quantization and PN element, Delta/2 each
+     - 0.286
+     - 0.650
+   * - comparator offset at the 40 mV limit
+     - 0.080
+     - 0.182
+   * - aperture skew, 50 ps at 19 MHz
+     - 0.005
+     - 0.011
+   * - amplifier offset, 3 sigma (4.8 mV)
+     - 0.010
+     - 0.022
+   * - worst output
+     -
+     - 0.865 (0.135 left)
+
+9. Crossed corners
+==================
+
+Each block's shortest bench was run once at the crossings of process,
+supply, temperature and passives that the specification's ranges allow
+(``make crossed``, studies/crossed.toml, extracted amplifier, no
+mismatch). The locked corners were not changed. The figures are given
+below.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_fastpass (ss, 1.08 V, -40 C, fast passives)
+     - fast_hot_low (ff, 1.08 V, 85 C, fast passives)
+     - fast_cold_high (ff, 1.32 V, -40 C, fast passives)
+     - typ_slowpass (tt, 1.2 V, 27 C, slow passives)
+     - typ_fastpass (tt, 1.2 V, 27 C, fast passives)
+   * - transfer gain error (%)
+     - 1.72
+     - -10.98
+     - 10.44
+     - 5.31
+     - -1.38
+   * - transfer compression (%)
+     - 1.55
+     - 3.19
+     - 0.85
+     - 1.02
+     - 1.02
+   * - noise, .noise estimate (uV rms)
+     - 91.9
+     - 119.6
+     - 94.4
+     - 96.4
+     - 107.8
+   * - settling error, worse order (mV)
+     - 0.148
+     - 0.007
+     - 0.105
+     - 0.191
+     - 0.142
+   * - startup current ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sampler terminal ratio
+     - 1.024
+     - 1.021
+     - 1.018
+     - 1.015
+     - 1.016
+   * - comparator offsets, no mismatch (mV, 1 to 6)
+     - -4.5, -13.5, -17.5, 17.5, 13.5, 4.5
+     - -1.5, -2.5, -0.5, 0.5, 2.5, 1.5
+     - 1.5, 0.5, 0.5, -0.5, -0.5, -1.5
+     - 0.5, 0.5, 0.5, -0.5, -0.5, -0.5
+     - 0.5, -0.5, -0.5, 0.5, 0.5, -0.5
+
+Three crossings miss a figure, and each stands in signoff/pending. At fast
+devices, 85 C and 1.08 V the amplifier's current is high while the supply
+is low, so the stack runs out of headroom: the gain falls 11% and the
+compression reaches 3.2%. At fast devices, -40 C and 1.32 V the gain is
+10.4% high. At slow devices and -40 C with fast passives the compression is
+1.55%, and comparators 3 and 4 read 17.5 mV with no mismatch, because their
+front-end plates are still short of their taps when the latch fires. The
+noise, settling and start-up hold at every crossing, and the sampler's
+terminal ratio stays as at the locked corners.
+
+10. Layout
+==========
+
+The residue amplifier, its bias, start-up and vcma replica are drawn by
+layout/resamp.py from the kit's PCells (``make layout``). The cell is shown
+below.
+
+.. image:: figures/resamp_layout.png
+
+Its area and matching arrangement are listed below. A and B are the outp
+and outn sides, D a dummy.
+
+.. list-table:: resamp layout
+   :header-rows: 1
+
+   * - Item
+     - Arrangement
+   * - input pair XM1, XM2
+     - two 75 um / 0.3 um units per side in one row, D A B B A D
+   * - tails XM3, XM4
+     - two 96 um / 0.3 um units per side in one row, D A B B A D
+   * - loads XRL1, XRL2
+     - two parallel 1 um x 3.05 um rppd segments per side, D A B B A D,
+       dummies tied to vss
+   * - degeneration XRS
+     - one 2 um x 0.76 um rppd across the centre line
+   * - bias and replica resistors XRB, XRV
+     - one row, D V B V V B V D, so that both centroids coincide
+   * - rsil part of the bias resistor XRB2
+     - eight 0.5 um x 34.27 um segments in series
+   * - guard and taps
+     - ptap ring around the core, ptap columns beside the dummies, ptap row
+       under the bias, ntap row in the PMOS well
+   * - area
+     - 6802 um2 (bounding box, signoff run on signoff/resamp.toml)
+
+The extracted wiring adds 18.2 fF to each input and 21.8 to 22.0 fF to each
+output, equal on the two sides within 0.2 fF, and 340 fF in all
+(capacitance-only extraction of the signoff run on signoff/resamp.toml).
+
+11. Verification
+================
+
+Every figure comes from ngspice with the kit's PSP, rppd, rsil, cap_cmim
+and isolbox models, run by the sign-off command. The benches are listed
+below.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Form
+   * - stage
+     - 20-conversion full-scale ramp of the whole stage with a seeded PN
+       sequence, every corner
+   * - sine
+     - 32 conversions of a -1 dBFS sine at 18.75 MHz (15 cycles), typical
+       corner
+   * - settling
+     - a full residue of one sign then of the other, each held in a 40 ns
+       phi2, both orders, slow corners
+   * - noise
+     - .noise of the amplify phase (DAC, amplifier, next stage) and of the
+       track phase (sampler and DAC); an estimate, because ngspice has no
+       periodic noise analysis
+   * - comparator
+     - the sub-ADC, one 2.8 ns conversion for each decision of a binary
+       search per comparator, 30 mismatch samples at typical
+   * - startup
+     - the amplifier and bias with supply ramps of 100 ns and 10 us, then a
+       current kick, read as each copy's supply current, every corner
+   * - transfer
+     - sampler, DAC, amplifier and next stage over 28 conversions of 14
+       code and PN pairs, every corner
+   * - stress
+     - three conversions of the whole stage at x = +1 then -1, the largest
+       voltage between two terminals of any sampler device, every corner
+   * - amp (signoff/resamp.toml)
+     - the extracted amplifier alone, fed from seven 300 fF units per side
+       through the DAC's own drivers, slow corners
+
+The benches' source impedances, references, edges and next-stage load are
+those of Section 3. The planted faults and what caught them in the same CI
+run are listed below.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Caught by
+   * - ladder taps 1 and 3 exchanged
+     - comparator_offset_1
+     - mean + 3 sigma of +166.6 mV
+   * - bias start-up removed from the schematic and the layout
+     - startup
+     - current_ratio of 0.0018 after the kick
+   * - one input-pair unit of the layout wired to the other side
+     - lvs (signoff/resamp.toml)
+     - no match
+
+The runs outside CI are ``make lengths`` (the shortened benches against
+their longer forms, README Section 4), ``make crossed`` (Section 9) and
+``make mismatch`` (Section 8). The model, the calibration logic and their
+rows are not built, and nothing here was run on them.

@@ -196,7 +196,7 @@ T7 are carried by their pending rows.
        outer thresholds up to 8 mV toward zero.
      - serious
      - A binary search per comparator to 1 mV with its tap partner on the
-       same input (43 s of CPU a sample), and two ladders so that a
+       same input (43 to 64 s of CPU a sample), and two ladders so that a
        partner's plate step never lands on this comparator's tap. The
        window is +/-250 mV, because a fault clamped at +/-45 mV read the
        same in every sample and was refused as not measured.
@@ -271,7 +271,7 @@ T7 are carried by their pending rows.
      - minor
      - Every bench description and figure is taken from the code and the
        run named beside it.
-     - datasheet Section 7
+     - datasheet Section 11
    * - 8
      - FULL_SCALE_VOLTS was defined three times and the edge-pairing loop
        twice.

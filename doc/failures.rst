@@ -86,6 +86,12 @@ schematic block runs at the corner named.
    slow_cold compression. The sampled input is now read at 11.5 ns and the
    DAC level at 23 ns into the conversion.
 
+1.13 Extracted gain at the edge of the row
+   The drawn amplifier's output step came out 1.5% below the schematic's,
+   and the whole-stage gain error at slow_hot read -9.93% against the
+   +/-10% row (+4.26% at slow_cold). The loads moved from 2.915 um to
+   3.05 um, which gives -6.87% at slow_hot and +7.85% at slow_cold.
+
 2. Bench environment
 ====================
 
@@ -251,4 +257,35 @@ schematic block runs at the corner named.
    XRB and XRV within 0.2% with a practical count. XRB has two segments of
    4.865 um and XRV four of 4.795 um, which hold both totals within 0.03%
    at typical and keep their centroids together.
+
+6. Sampler
+==========
+
+6.1 Isolated well pulled below ground
+   At the phi1 rise at fast_hot the well floated between its two switches
+   and was kicked about 60 mV below ground, which put 1.38 V between the
+   cascode's gate and well. The schematic had none of the well's junction
+   capacitance. The kit's isolbox on each well holds it within 22 mV.
+
+6.2 rel above vdd at the phi1 rise
+   The weak 0.3/0.7 um pull-up let phi1's edge lift rel 44 to 50 mV above
+   vdd through the pull-down's overlap. rel is now a NOR of phi1 and
+   plateb with the phi1 device on the supply side, and overshoots by about
+   10 mV.
+
+6.3 Boost plate below ground at the phi1 rise
+   At slow_cold phi1 released the boost plate on a fixed delay, before the
+   gate load had drawn its charge, and the plate fell 0.1 V below ground.
+   The plate now waits for relb.
+
+6.4 Gate lagging its boost plate at the phi1 fall
+   The 2 um pass device let the gate lag 0.15 to 0.2 V while the plate fell
+   in 0.3 ns. It is 3 um, and the lag is at most 0.1 V.
+
+6.5 sel and relb below ground
+   sel dipped 0.05 to 0.1 V below ground at the first phi1 fall, when the
+   boost capacitor is still uncharged, and relb 30 to 57 mV at the phi1
+   rise from rel's Miller kick. relb is now a skewed inverter with a
+   strong pull-down and 14 fF, sel has a holding device and 6 fF to its
+   boost plate, and sela is weaker.
 

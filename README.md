@@ -15,42 +15,55 @@ yet.
 ```
   inp/inn --+--> [sampler] ==7+7 bottom plates==> [cdac] --top plates--> [resamp] --> outp/outn
             |                                       ^  vrefp vrefn  vcma <--'          (next stage)
-            +--> [subadc: ladder, 6 x comparator] --d1..d6-->'
+            +--> [subadc: 2 ladders, 6 x comparator] --d1..d6-->'
   clk ---------> [clockgen: phases, flip-flops] --> t1..t6 out, pn in
 ```
 
+The residue amplifier and its bias are drawn (layout/resamp.py) and signed
+off on their own in signoff/resamp.toml. Every stage bench simulates the
+amplifier extracted from that layout, with the other blocks as schematics.
+
 ## 1 Results
 
-The table lists the whole stage's figures on transistors, from the schematic
-netlists with junction areas and estimated wire loads (no layout yet). Every
-figure comes from one run of `signoff run signoff/lovresidue.toml` in a
-clean clone (`.ci/run`). Rows not yet met, and parts not yet built, are
-listed in signoff/pending. The comparator offset is
-mean +/- 3 sigma over 30 fixed-seed mismatch samples at typical; the noise
+The table lists the stage's figures per corner. Every figure comes from one
+run of `.ci/run` in a clean clone at commit 54d39f9 (the sign-off runs of
+signoff/lovresidue.toml and signoff/resamp.toml), on the extracted
+amplifier with the other blocks as schematics. The command labels these
+rows "on the schematic" because most blocks are. The comparator offsets are
+mean +/- 3 sigma over 30 fixed-seed mismatch samples at typical. The noise
 is an estimate from .noise, because ngspice has no periodic noise analysis.
+Rows not yet met, and parts not yet built, are listed in signoff/pending.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | sine.sndr_db (dB) | >= 64 | 85.95 | | | |
-| function_corners | stage.rebuild_error_lsb (LSB) | <= 4 | 0.45 | 1.00 | 0.66 | 1.15 |
-| gain_error | stage.gain_error_pct (%) | +/-10 | -1.13 | -1.97 | -6.78 | -2.83 |
-| nonlinearity | stage.nonlinearity_pct (%) | <= 2 | 0.48 | 0.62 | 0.51 | 0.47 |
-| residue_range | stage.residue_peak | <= 1 | 0.57 | 0.57 | 0.54 | 0.56 |
-| power | stage.power_mw (mW) | <= 4.4 | 2.70 | | | |
-| settling | settling.error_mv (mV, worse order) | <= 0.5 | | 0.22 | 0.07 | |
-| noise | noise.input_uvrms (uV, estimate) | <= 130 | 102 | 84 | 106 | 120 |
-| noise_stretch | noise.input_uvrms (uV, estimate) | <= 100 (stretch) | 102 | 84 | 106 | 120 |
-| comparator_offset | comparator.offset_mv (mV) | +/-40 | -31.0 to +17.9 (mean -6.6, sigma 8.1) | | | |
+| function_typical | sine.sndr_db (dB) | >= 64 | 76.82 | | | |
+| function_corners | stage.rebuild_error_lsb (LSB) | <= 4 | 0.99 | 1.30 | 1.31 | 1.13 |
+| gain_error | stage.gain_error_pct (%) | +/-10 | 2.28 | 7.85 | -6.87 | -3.42 |
+| nonlinearity | stage.nonlinearity_pct (%) | <= 2 | 0.49 | 0.45 | 0.55 | 0.57 |
+| residue_range | stage.residue_peak | <= 1 | 0.59 | 0.64 | 0.54 | 0.56 |
+| power | stage.power_mw (mW) | <= 4.4 | 3.04 | | | |
+| settling | settling.error_mv (mV, worse order) | <= 0.5 | | 0.27 | 0.09 | |
+| noise | noise.input_uvrms (uV, estimate) | <= 130 | 101.6 | 82.1 | 106.0 | 120.5 |
+| noise_stretch | noise.input_uvrms (uV, estimate) | <= 100 (stretch) | 101.6 | 82.1 | 106.0 | 120.5 |
+| comparator_offset_1 to _6 | comparator.offsetK_mv (mV) | +/-40 | -32.9 to +30.4 (comparator 6) | | | |
 | startup | startup.current_ratio | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 |
+| amp_settling | amp.settling_error_mv (mV, resamp alone) | <= 0.5 | | 0.025 | 0.13 | |
+| compression (project) | transfer.compression_pct (%) | <= 1.5 | 0.98 | 1.27 | 1.19 | 1.26 |
+| sampler_stress (project) | stress.terminal_ratio | <= 1 | 1.019 | 1.023 | 1.018 | 1.018 |
+| core_area | resamp.area_um2 (um2) | reported | 6802 | | | |
 
 The model rows (model_agreement, sndr_calibrated) and the logic rows wait
 for the real-number model and the calibration logic, which are not built
-yet. The noise stretch row is missed at every corner but slow_cold. Both
-planted faults (ladder taps 1 and 3 exchanged, bias without its start-up
-device) are caught by the sign-off's faults check.
+yet. sampler_stress is missed at every corner and stands in signoff/pending
+with its attempts in doc/attempts/sampler_stress.rst. noise_stretch, a
+stretch row, is missed at three corners. All three planted faults are
+caught: the ladder's taps 1 and 3 exchanged (comparator_offset_1 reads
++166.6 mV at mean + 3 sigma), the bias without its start-up devices in the
+schematic and the layout (current_ratio 0.0018), and one input-pair unit of
+the layout wired to the other side (lvs).
 
-The transfer of the typical stage ramp is shown below (held residue against
-residue, schematic).
+The held residue of the typical stage ramp against the amplified residue
+is shown below (same run).
 
 ![stage transfer](doc/figures/stage_transfer.png)
 
@@ -62,39 +75,71 @@ rows or parts stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 ## 3 Set-up and use
 
-Two commands do all the set-up on a fresh machine with ngspice, the IHP
-SG13G2 PDK (`PDK_ROOT`) and `signoff` installed:
+Two commands do all the set-up on a fresh machine with ngspice, KLayout,
+Magic, Netgen, the IHP SG13G2 PDK (`PDK_ROOT`) and `signoff` installed:
 
 | Command | What it does |
 | --- | --- |
 | `make` | runs the stage's main job, the whole-stage sine bench at typical, and prints its figures |
-| `make test` | runs what CI runs: the unit tests of the measurement code, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | runs what CI runs: the layout, the unit tests of the measurement code, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-`make bench BENCH=settling CORNER=slow_hot` runs one bench at one corner, and
-`make plots` redraws the transfer plot from the typical stage run.
+Both build the amplifier's layout first (`make layout`), because the stage
+benches simulate it extracted. Other targets, all outside CI:
+
+| Command | What it does |
+| --- | --- |
+| `make bench BENCH=settling CORNER=slow_hot` | one bench at one corner |
+| `make transfer CORNER=slow_cold` | the DAC, amplifier and load transfer (gain, compression, b0 to b3) |
+| `make lengths CORNER=typ` | the shortened stage and sine benches against their longer forms |
+| `make crossed` | each block's shortest bench at five crossed corners (studies/crossed.toml) |
+| `make mismatch` | the DAC, amplifier and load over 30 mismatch samples at typical |
+| `make plots` | the layout picture, and the transfer plot from `make bench BENCH=stage` (needs matplotlib) |
 
 ## 4 Simulation time
 
-A whole-stage run of 4 conversions at typical, timed before the bench
-lengths were set, took 103 s of CPU time with a 20 ps maximum time step and
-56 s with a 200 ps maximum step, at equal held residues within 0.25 mV
-(scratch runs of the stage ramp deck). Every whole-stage bench uses the
-200 ps maximum step. At that rate a 48-conversion stage ramp took 10.5 to
-11 minutes per corner and the 66-conversion sine bench 15 minutes at typical
-(`signoff sim` runs). The second cut of the comparator, with wider switches,
-made every conversion dearer, and a 48-conversion ramp then took 19 minutes
-of CPU time at slow_cold on a loaded machine, so the stage ramp was cut to
-40 conversions to keep the longest single run under 20 minutes.
+The clean-clone `.ci/run` at commit 54d39f9 on this 8-core machine took
+1416 s (23.6 minutes), with 139.2 minutes of user and 0.6 minutes of system
+CPU (`time bash .ci/run`). Its parts were the stage's specification runs
+(839 s), the stage's two faults (559 s) and the amplifier's configuration
+(about 30 s). The run time of each bench in that run, one ngspice thread a
+run with up to eight at once, is listed below.
 
-A whole `.ci/run` in a clean clone on this 8-core machine took 3159 s (53 minutes): the spec check 2184 s and the two planted faults most of the rest.
+| Bench | Corners | Run time per corner (s) |
+| --- | --- | --- |
+| sine (32 conversions) | typ | 767 |
+| stage (20 conversions) | typ, slow_cold, slow_hot, fast_hot | 486, 672, 487, 471 |
+| comparator | typ, 30 samples | 64 a sample on average (72 at most), 1930 in all |
+| settling | slow_cold, slow_hot | 201, 156 |
+| transfer | typ, slow_cold, slow_hot, fast_hot | 135, 134, 118, 130 |
+| stress | typ, slow_cold, slow_hot, fast_hot | 74, 102, 75, 69 |
+| startup | every corner | 26 to 28 |
+| noise | every corner | 4 to 7 |
+| amp (signoff/resamp.toml, with DRC, LVS and extraction) | slow_cold, slow_hot | about 30 for the whole configuration |
+
+The comparator search took 43 s a sample on a less loaded machine, and
+64 s here with eight runs at once. The sine and the stage ramp were
+shortened from 64 and 40 conversions, and `make lengths CORNER=typ` ran both
+forms once on the design before the amplifier was drawn:
+
+| Bench | Short form | Long form |
+| --- | --- | --- |
+| sine | 32 conversions at 18.75 MHz: 80.52 dB, residue peak 0.596, 316 s | 64 conversions at 19.375 MHz: 85.95 dB, residue peak 0.623, 613 s |
+| stage | 20 conversions: gain error -0.95%, nonlinearity 0.60%, compression 1.42%, rebuild 0.93 LSB, 206 s | 40 conversions: gain error -1.00%, nonlinearity 0.47%, compression 1.27%, rebuild 0.45 LSB, 406 s |
+
+The short ramp fits its cubic to fewer points and reads 0.1 to 0.15 points
+more nonlinearity and compression than the long one. The compression row
+therefore uses the transfer bench, whose 28 conversions are spread evenly
+over the residue.
 
 ## 5 Files
 
 | Path | Contents |
 | --- | --- |
 | spice/ | the leaf cells (sampler, comparator, ladder, cdac, resamp, clockgen) and the parents subadc and stage |
+| layout/ | resamp.py, the layout script of the amplifier and its bias |
 | benches/ | the ngspice decks and the next-stage load; sine.sp, settling.sp and comparator.sp are generated by `python3 -m lovresidue.benchgen` |
-| lovresidue/ | bench drivers and the measurement code (gain, nonlinearity, rebuild error, SNDR, settling, offsets) |
+| lovresidue/ | bench drivers and the measurement code (gain, DAC weight, compression, nonlinearity, rebuild error, SNDR, settling, offsets, terminal voltages) |
 | tests/ | unit tests of the measurement code, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| studies/ | configurations for the runs outside CI (lengths, crossed corners, mismatch) |
+| doc/ | datasheet, design review, design failures, attempts on unmet rows |
