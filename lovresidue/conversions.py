@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import dataclasses
+import functools
 
 import numpy as np
 
@@ -29,7 +30,7 @@ class Conversions:
     def coarse(self):
         return measure.coarse_level(self.therm, self.pn)
 
-    @property
+    @functools.cached_property
     def dac_weight(self):
         return measure.dac_weight(self.sampled, self.coarse, self.output)
 

@@ -5,16 +5,15 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import benchgen
+from .benchgen import ROOT
 from .measure import MeasureError
 from .ngspice import simulate_deck
 from .waveform import column
 
-ROOT = Path(__file__).resolve().parent.parent
 DEVICE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "isolbox"}
 
 # full scale on one side, then on the other, so that both boost circuits

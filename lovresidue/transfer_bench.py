@@ -9,7 +9,8 @@ import numpy as np
 
 from . import measure
 from .benchgen import COMMON_MODE, EDGE, FULL_SCALE_VOLTS, PERIOD, ROOT, WARMUP, pwl
-from .measure import FULL_RESIDUE, MeasureError
+from .conversions import held_difference
+from .measure import MeasureError
 from .ngspice import simulate_deck
 from .waveform import at, column
 
@@ -41,8 +42,7 @@ def fit_transfer(residue, output):
     r = +/-2/7, in percent of 4/7.
     """
     residue, output = measure._vectors(residue, output, least=8)
-    if residue.min() > -0.7 * FULL_RESIDUE or residue.max() < 0.7 * FULL_RESIDUE:
-        raise MeasureError("the residues do not reach 70% of full residue on both sides")
+    compression = measure.compression_pct(residue, output)
     b3, b2, b1, b0 = np.polyfit(residue, output, 3)
     if b1 == 0:
         raise MeasureError("the fitted transfer has no linear term")
@@ -53,7 +53,7 @@ def fit_transfer(residue, output):
         "b2": float(b2),
         "b3": float(b3),
         "gain": gain,
-        "compression_pct": measure.compression_pct(residue, output),
+        "compression_pct": compression,
         "nonlinearity_pct": measure.nonlinearity_pct(residue, output),
     }
 
@@ -210,9 +210,7 @@ def samples(table, count):
     """
     starts = (WARMUP + np.arange(count)) * PERIOD
     residue = plate_difference(table, starts + SAMPLE_READ) - plate_difference(table, starts + LEVEL_READ)
-    time = column(table, "time")
-    held = (column(table, "holdp") - column(table, "botp")) - (column(table, "holdn") - column(table, "botn"))
-    output = at(time, held, starts + HOLD_READ) / FULL_SCALE_VOLTS
+    output = at(column(table, "time"), held_difference(table), starts + HOLD_READ) / FULL_SCALE_VOLTS
     return residue, output
 
 
@@ -228,7 +226,7 @@ def main():
     table = simulate_deck(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], steps), folder, "transfer")
     residue, output = samples(table, len(steps))
     figures = fit_transfer(residue, output)
-    figures["gain_error_pct"] = 100 * (figures["gain"] / 2 - 1)
+    figures["gain_error_pct"] = measure.gain_error_pct(residue, output)
     figures["offset_mv"] = 1e3 * FULL_SCALE_VOLTS * figures["b0"] / figures["b1"]
     figures["amp_supply_ma"] = supply_ma(table, len(steps))
     for name, value in figures.items():
