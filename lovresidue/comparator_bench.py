@@ -11,21 +11,60 @@ from .benchgen import COMMON_MODE, FULL_SCALE_VOLTS
 # tap still reads its own trip point and varies from sample to sample.
 WINDOW_MV = 250
 STEP_MV = 1
-GRID = 2 * WINDOW_MV // STEP_MV + 1
-DECISIONS = math.ceil(math.log2(GRID + 1))
+
+# The search starts at the threshold and reaches out 16 mV, then three
+# times as far each time (48, 144 mV), then to the window's edge, until a
+# level on each side of the trip is known; then it halves the bracket.
+# Within +/-FINE_MV it halves down to one step. Beyond FINE_MV, where every
+# trip fails the +/-40 mV row by far, it stops at COARSE_MV, which still
+# leaves the trip varying from sample to sample. A trip within 16 mV takes
+# six decisions at 1 mV steps, and one 48 to 64 mV out the most, eleven.
+FIRST_REACH_MV = 16
+REACH_GROWTH = 3
+FINE_MV = 64
+COARSE_MV = 8
+# the most that a search can take (eleven), and a spare
+MOST_DECISIONS = 13
 
 RECORD = "search.txt"
 RECORD_HEADER = "comparator level_mv d1 d2 d3 d4 d5 d6"
 
 # One conversion from the tracking operating point. The phases keep the
 # clockgen's spacing at typical: phi1 falls 0.2 ns after phi1e, phi2 rises
-# 0.3 ns later and clkc 0.9 ns after phi2.
-PHI1E_FALL = 0.2e-9
-PHI1_FALL = 0.4e-9
-PHI2_RISE = 0.7e-9
-CLKC_RISE = 1.6e-9
+# 0.3 ns later and clkc 0.9 ns after phi2. phi1e falls 50 ps into the run,
+# which starts from the tracking operating point. The decision is read
+# 1.0 ns after clkc; at typical a trip 0.5 mV away has its sign by 0.4 ns
+# and half its swing by 0.7 ns.
+PHI1E_FALL = 0.05e-9
+PHI1_FALL = 0.25e-9
+PHI2_RISE = 0.55e-9
+CLKC_RISE = 1.45e-9
 EDGE = 0.1e-9
-DECIDED = CLKC_RISE + 1.2e-9
+DECIDED = CLKC_RISE + 1.0e-9
+# Longest internal step. 30 ps would save a quarter of the time points,
+# but moved two of the 24 offsets of four mismatch samples by a step.
+LONGEST_STEP = 20e-12
+
+
+def search_grid(step_mv=STEP_MV):
+    """(levels, centre index, first reach, fine half-width and coarse width in steps) of a search.
+
+    Index i stands for the level i * step_mv - WINDOW_MV.
+    """
+    levels = 2 * WINDOW_MV // step_mv + 1
+    steps = lambda mv: max(1, math.ceil(mv / step_mv))
+    return levels, (levels - 1) // 2, steps(FIRST_REACH_MV), steps(FINE_MV), steps(COARSE_MV)
+
+
+def level_mv(index, step_mv=STEP_MV):
+    return index * step_mv - WINDOW_MV
+
+
+def widest_end_mv(below, above, step_mv=STEP_MV):
+    """How wide (mV) a finished search may leave the bracket between a level decided low and one decided high."""
+    _, centre, _, fine, coarse = search_grid(step_mv)
+    outside = below >= level_mv(centre + fine, step_mv) or above <= level_mv(centre - fine, step_mv)
+    return coarse * step_mv if outside else step_mv
 
 
 def _nanoseconds(seconds):
@@ -50,8 +89,7 @@ def _select(k):
 
 
 def comparator_deck(step_mv=STEP_MV):
-    grid = 2 * WINDOW_MV // step_mv + 1
-    decisions_needed = math.ceil(math.log2(grid + 1))
+    levels, centre, reach, fine, coarse = search_grid(step_mv)
     decisions = "\n".join(f"    let d{k} = v(d{k}p)[last] - v(d{k}n)[last]" for k in range(1, 7))
     columns = " ".join(f"$&d{k}" for k in range(1, 7))
     saved = " ".join(f"v(d{k}p) v(d{k}n)" for k in range(1, 7))
@@ -115,12 +153,16 @@ Xsubadc inp inn vrefp vrefn vcma phi1 phi1e phi2 clkc
 * ------------------------------------------------------------------
 * Each decision is one conversion from the tracking operating point, so
 * the sample keeps its mismatch and no decision remembers the one before.
-* Comparator k is searched over {grid} levels {step_mv} mV apart, from
-* -{WINDOW_MV} to +{WINDOW_MV} mV about its threshold, for the lowest level that it
-* decides high ({grid} means none). Every comparator decides in every
+* Comparator k is searched over {levels} levels {step_mv} mV apart, from
+* -{WINDOW_MV} to +{WINDOW_MV} mV about its threshold. low and high are the highest
+* level (index) decided low and the lowest decided high so far, -1 and
+* {levels} while none is. The search starts at the threshold and reaches
+* {FIRST_REACH_MV} mV out, then {REACH_GROWTH} times as far, then to the edge, until
+* both are known, then halves the bracket down to one level, or to
+* {COARSE_MV} mV beyond +/-{FINE_MV} mV. Every comparator decides in every
 * conversion, as in the stage, so the plates of the other five load the
 * ladders while one is searched.
-* reltol 1e-3 and a 20 ps step give the same six offsets as 1e-4 and 5 ps
+* reltol 1e-3 and a 20 ps step gave the same six offsets as 1e-4 and 5 ps
 * on a mismatch sample, in a third of the CPU time.
 .option reltol=1e-3
 
@@ -130,28 +172,63 @@ echo "{RECORD_HEADER}" > {RECORD}
 let k = 1
 while k <= 6
   let threshold = (2 * k - 7) / 7 * {FULL_SCALE_VOLTS}
-  let low = 0
-  let high = {grid}
+  let low = -1
+  let high = {levels}
+  let reach = {reach}
+  let index = {centre}
   let count = 0
-  while low < high and count < {decisions_needed}
-    let index = floor((low + high) / 2)
+  let searching = 1
+  while searching > 0
     let level = index * {step_mv} - {WINDOW_MV}
     let positive = {COMMON_MODE} + (threshold + level * 1e-3) / 2
     let negative = {COMMON_MODE} - (threshold + level * 1e-3) / 2
     alter vsp dc = $&positive
     alter vsn dc = $&negative
-    tran 10p {_nanoseconds(DECIDED)} 0 20p
+    tran 10p {_nanoseconds(DECIDED)} 0 {LONGEST_STEP * 1e12:.0f}p
     let last = length(time) - 1
 {decisions}
     let decision = 0
 {"".join(_select(k) for k in range(1, 7))}    if decision > 0
       let high = index
     else
-      let low = index + 1
+      let low = index
     end
     echo "$&k $&level {columns}" >> {RECORD}
     destroy all
     let count = count + 1
+    * the next level, or the end
+    let searching = 0
+    if high - low > 1
+      let searching = 1
+    end
+    if high - low <= {coarse}
+      if low >= {centre + fine}
+        let searching = 0
+      end
+      if high <= {centre - fine}
+        let searching = 0
+      end
+    end
+    if count >= {MOST_DECISIONS}
+      let searching = 0
+    end
+    if low < 0
+      let index = {centre} - reach
+      if index < 0
+        let index = 0
+      end
+      let reach = reach * {REACH_GROWTH}
+    else
+      if high >= {levels}
+        let index = {centre} + reach
+        if index > {levels - 1}
+          let index = {levels - 1}
+        end
+        let reach = reach * {REACH_GROWTH}
+      else
+        let index = floor((low + high) / 2)
+      end
+    end
   end
   let k = k + 1
 end

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from .comparator_bench import RECORD, RECORD_HEADER, STEP_MV, WINDOW_MV
+from .comparator_bench import RECORD, RECORD_HEADER, STEP_MV, WINDOW_MV, widest_end_mv
 from .measure import MeasureError
 
 COMPARATORS = 6
@@ -45,7 +45,8 @@ def trip_offset_mv(levels, decisions, step_mv=STEP_MV):
 
     decisions are the differential outputs at those levels, positive for
     high. The trip lies midway between the highest level decided low and
-    the lowest decided high, which must be at most one step apart. A
+    the lowest decided high, which must be at most one step apart, or at
+    most the search's coarse width where both lie beyond its fine span. A
     comparator high at the window's lower edge, or low at its upper edge,
     gives that edge.
     """
@@ -61,8 +62,9 @@ def trip_offset_mv(levels, decisions, step_mv=STEP_MV):
         below, above = max(lows), min(highs)
         if below >= above:
             raise MeasureError(f"decided high at {above:g} mV but low at {below:g} mV")
-        if above - below > step_mv + TOLERANCE_MV:
-            raise MeasureError(f"the search ended {above - below:g} mV wide, over the {step_mv} mV step")
+        widest = widest_end_mv(below, above, step_mv)
+        if above - below > widest + TOLERANCE_MV:
+            raise MeasureError(f"the search ended {above - below:g} mV wide, over the {widest:g} mV that it may leave there")
         return (below + above) / 2
     if highs:
         if min(highs) > -WINDOW_MV + TOLERANCE_MV:

@@ -15,7 +15,7 @@ from .measure import MeasureError
 from .ngspice import printed_value, run_deck, simulate_deck, with_netlist
 
 # The transfer run is noiseless, so 10 conversions of the transfer
-# bench's plan fit the cubic, at a third of its 28 conversions' CPU time.
+# bench's plan fit the cubic.
 TRANSFER_CONVERSIONS = 10
 
 # The model's thresholds need no finer search than 4 mV, a tenth of the

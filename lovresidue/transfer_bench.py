@@ -14,7 +14,8 @@ from .measure import MeasureError
 from .ngspice import simulate_deck
 from .waveform import at, column
 
-CONVERSIONS = 28
+# each of the fourteen codes once (make lengths compares 28)
+CONVERSIONS = 14
 RESIDUE_SPAN = 0.3
 ELEMENTS = 7
 
@@ -230,9 +231,9 @@ def supply_ma(table, count):
     return -measure.average_power_mw(time, column(table, "i(vamp)"), start, stop)
 
 
-def main():
+def main(argv):
     folder = os.environ["SIGNOFF_DIR"]
-    steps = plan()
+    steps = plan(int(argv[1]) if len(argv) > 1 else CONVERSIONS)
     table = simulate_deck(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], steps), folder, "transfer")
     residue, output = samples(table, len(steps))
     figures = fit_transfer(residue, output)
@@ -245,4 +246,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -4,27 +4,42 @@
 
 import pytest
 
-from lovresidue.comparator_bench import DECISIONS, GRID, RECORD_HEADER, STEP_MV, WINDOW_MV
+from lovresidue.benchgen import FULL_SCALE_VOLTS
+from lovresidue.comparator_bench import (COARSE_MV, FINE_MV, MOST_DECISIONS, RECORD_HEADER, REACH_GROWTH, STEP_MV,
+                                         WINDOW_MV, level_mv, search_grid)
 from lovresidue.comparator_post import offsets_mv, read_record, trip_offset_mv
 from lovresidue.measure import MeasureError
 
 
-def search_rows(offsets):
+def threshold_mv(k):
+    return (2 * k - 7) / 7 * FULL_SCALE_VOLTS * 1e3
+
+
+def search_rows(offsets, step_mv=STEP_MV):
     """The deck's search, run on comparators that decide high above their offset (mV)."""
+    levels, centre, first_reach, fine, coarse = search_grid(step_mv)
     rows = []
     for k in range(1, 7):
-        low, high = 0, GRID
-        for _ in range(DECISIONS):
-            if low >= high:
-                break
-            index = (low + high) // 2
-            level = index * STEP_MV - WINDOW_MV
-            outputs = [1.2 if level > offset else -1.2 for offset in offsets]
+        low, high, reach, index = -1, levels, first_reach, centre
+        for count in range(1, MOST_DECISIONS + 1):
+            level = level_mv(index, step_mv)
+            # comparator j sees the same input, level + t_k - t_j from its own threshold
+            outputs = [1.2 if level + threshold_mv(k) - threshold_mv(j) > offset else -1.2
+                       for j, offset in enumerate(offsets, 1)]
             rows.append((k, float(level), outputs))
             if outputs[k - 1] > 0:
                 high = index
             else:
-                low = index + 1
+                low = index
+            beyond = low >= centre + fine or high <= centre - fine
+            if high - low <= 1 or (high - low <= coarse and beyond):
+                break
+            if low < 0:
+                index, reach = max(0, centre - reach), reach * REACH_GROWTH
+            elif high >= levels:
+                index, reach = min(levels - 1, centre + reach), reach * REACH_GROWTH
+            else:
+                index = (low + high) // 2
     return rows
 
 
@@ -57,12 +72,33 @@ def test_a_trip_outside_the_window_gives_its_edge():
     found = offsets_mv(search_rows([edge + 30, -edge - 30, edge - 0.2, -edge + 0.4, 2 * edge, -3 * edge]))
     assert found[0] == edge and found[4] == edge
     assert found[1] == -edge and found[5] == -edge
-    assert found[2] == pytest.approx(edge - 0.5) and found[3] == pytest.approx(-edge + 0.5)
+    assert found[2] == pytest.approx(edge - 0.2, abs=COARSE_MV / 2 + 0.01)
+    assert found[3] == pytest.approx(-edge + 0.4, abs=COARSE_MV / 2 + 0.01)
 
 
 def test_a_wrong_tap_reads_its_own_trip():
-    found = offsets_mv(search_rows([143.2, 0.0, -142.7, 142.7, 0.0, -143.2]))
-    assert found == pytest.approx([143.2, 0.0, -142.7, 142.7, 0.0, -143.2], abs=0.51)
+    wanted = [143.2, 0.0, -142.7, 142.7, 0.0, -143.2]
+    found = offsets_mv(search_rows(wanted))
+    assert found == pytest.approx(wanted, abs=COARSE_MV / 2 + 0.01)
+    assert found[1] == pytest.approx(0.0, abs=0.51) and found[4] == pytest.approx(0.0, abs=0.51)
+
+
+def test_a_trip_beyond_the_fine_span_reads_to_the_coarse_width():
+    wanted = [FINE_MV + 30.3, -FINE_MV - 41.7, 138.5, -141.5, FINE_MV - 0.4, -FINE_MV + 0.6]
+    found = offsets_mv(search_rows(wanted))
+    assert found[:4] == pytest.approx(wanted[:4], abs=COARSE_MV / 2 + 0.01)
+    assert found[4:] == pytest.approx(wanted[4:], abs=0.51)
+
+
+def test_a_coarse_end_inside_the_fine_span_fails():
+    with pytest.raises(MeasureError, match="wide"):
+        trip_offset_mv([0, 16, 20, 24], [-1, -1, -1, 1])
+    assert trip_offset_mv([0, 16, 64, 250, 157, 110, 87, 75, 69], [-1, -1, -1, 1, 1, 1, 1, 1, -1]) == pytest.approx(72)
+
+
+def test_a_trip_near_the_threshold_takes_six_decisions():
+    rows = search_rows([0.4, -3.6, 7.2, -11.5, 14.8, -15.3])
+    assert [sum(1 for row in rows if row[0] == k) for k in range(1, 7)] == [6] * 6
 
 
 def test_a_trip_just_inside_each_edge():
