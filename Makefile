@@ -81,11 +81,11 @@ plots:
 	$(PYTHON) -m lovresidue.plots calibration $(CALIBRATION_RUN) "model with logic, $(PLOT_CORNER)"
 	$(PYTHON) -m lovresidue.plots records $(RECORDS_RUN) "model, $(PLOT_CORNER)"
 
-# shortened stage and sine benches against their longer forms, at CORNER
+# shortened stage, sine and transfer benches against their longer forms, at CORNER
 lengths: decks
 	mkdir -p build/lengths
 	$(PYTHON) -c "from lovresidue import benchgen; open('build/lengths/sine_long.sp', 'w').write(benchgen.sine_deck(64, 31, relative=False))"
-	$(SIGNOFF) sim studies/lengths.toml stage stage_long sine sine_long -j 4 --corner $(CORNER) --out build/lengths/run
+	$(SIGNOFF) sim studies/lengths.toml stage stage_long sine sine_long transfer transfer_long -j 4 --corner $(CORNER) --out build/lengths/run
 
 # each block's shortest bench at the crossings of process, supply,
 # temperature and passives that the locked corners leave out

@@ -885,14 +885,15 @@ below.
        track phase (sampler and DAC); an estimate, because ngspice has no
        periodic noise analysis
    * - comparator
-     - the sub-ADC, one 2.8 ns conversion for each decision of a binary
-       search per comparator, 30 mismatch samples at typical
+     - the sub-ADC, one 2.45 ns conversion for each decision of a search
+       per comparator (six decisions for a trip within 16 mV of its
+       threshold), 30 mismatch samples at typical
    * - startup
      - the amplifier and bias with supply ramps of 100 ns and 10 us, then a
        current kick, read as each copy's supply current, every corner
    * - transfer
-     - sampler, DAC, amplifier and next stage over 28 conversions of 14
-       code and PN pairs, every corner
+     - sampler, DAC, amplifier and next stage over 14 conversions, one for
+       each code and PN pair, every corner
    * - stress
      - three conversions of the whole stage at x = +1 then -1, the largest
        voltage between two terminals of any sampler device, every corner

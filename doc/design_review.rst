@@ -194,12 +194,15 @@ design.
        reading stood for 20 to 30 mV. The mean offsets also pulled the
        outer thresholds up to 8 mV toward zero.
      - serious
-     - A binary search per comparator to 1 mV with its tap partner on the
-       same input (43 to 64 s of CPU a sample), and two ladders so that a
-       partner's plate step never lands on this comparator's tap. The
-       window is +/-250 mV, because a fault clamped at +/-45 mV read the
-       same in every sample and was refused as not measured.
-     - comparator; tests/test_comparator_post.py; fault ladder_tap_swap
+     - A search per comparator to 1 mV with its tap partner on the same
+       input, and two ladders so that a partner's plate step never lands on
+       this comparator's tap. The window is +/-250 mV, because a fault
+       clamped at +/-45 mV read the same in every sample and was refused as
+       not measured. The search first reaches out from the threshold and
+       then halves, to 1 mV within +/-64 mV and 8 mV beyond
+       (doc/failures.rst 4.6).
+     - comparator; tests/test_comparator_post.py;
+       tests/test_comparator_search.py; fault ladder_tap_swap
    * - T3
      - The startup bench read xm3 inside each copy, which extraction
        renames and the common-centroid split removes.

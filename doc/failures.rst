@@ -218,6 +218,20 @@ schematic block runs at the corner named.
    the layout still drew them. The fault now removes them from the layout
    script too and rebuilds the layout (build = "make layout").
 
+4.6 Comparator search over CI's time budget
+   The comparator bench halved a +/-250 mV window nine times for each
+   comparator, 54 conversions a sample, wherever the trip lay. With the
+   ladder fault rerunning the 30 samples two at a time, the clean-clone CI
+   run at 1792591 took 52.1 minutes and 250 CPU minutes, of which the
+   comparator samples took about 100. The search now starts at the
+   threshold, reaches out 16, 48 and 144 mV and then to the window's edge
+   until it has a level on each side of the trip, and halves that bracket
+   to 1 mV, or to 8 mV beyond +/-64 mV, where every trip fails the 40 mV
+   row by far. A trip within 16 mV takes six conversions, and four
+   mismatch samples gave the same offsets as the old search with 37 to 39
+   conversions instead of 54. The sub-ADC runs of the model use the same
+   search at 4 mV, with 26 conversions instead of 42.
+
 5. Layout
 =========
 

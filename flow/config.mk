@@ -6,11 +6,10 @@ export DESIGN_NAME     = lovresidue_cal
 export DESIGN_NICKNAME = lovresidue_cal
 export PLATFORM        = ihp-sg13g2
 
-# ORFS takes every core by default. The flow starts late among the locked
-# rows, when most of CI's other runs have ended, and its detailed routing
-# set the end of CI's specification runs on one thread and on two, so it
-# gets four threads.
-export NUM_CORES = 4
+# ORFS takes every core by default. CI runs many benches at once, so the
+# flow gets two threads. Four took its routing from 258 to 157 s but its
+# CPU time from 12.8 to 14.7 minutes, placement alone from 43 to 122 s.
+export NUM_CORES = 2
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)

@@ -22,7 +22,7 @@ STEP_MV = 1
 FIRST_REACH_MV = 16
 REACH_GROWTH = 3
 FINE_MV = 64
-COARSE_MV = 8
+COARSE_MV = 16
 # the most that a search can take (eleven), and a spare
 MOST_DECISIONS = 13
 
@@ -32,18 +32,21 @@ RECORD_HEADER = "comparator level_mv d1 d2 d3 d4 d5 d6"
 # One conversion from the tracking operating point. The phases keep the
 # clockgen's spacing at typical: phi1 falls 0.2 ns after phi1e, phi2 rises
 # 0.3 ns later and clkc 0.9 ns after phi2. phi1e falls 50 ps into the run,
-# which starts from the tracking operating point. The decision is read
-# 1.0 ns after clkc; at typical a trip 0.5 mV away has its sign by 0.4 ns
-# and half its swing by 0.7 ns.
+# which starts from the tracking operating point. The decision's sign is
+# read 0.7 ns after clkc starts to rise; at typical a comparator 0.5 mV
+# from its trip is 30 mV from balance after 0.5 ns and at half its swing
+# after 0.76 ns.
 PHI1E_FALL = 0.05e-9
 PHI1_FALL = 0.25e-9
 PHI2_RISE = 0.55e-9
 CLKC_RISE = 1.45e-9
 EDGE = 0.1e-9
-DECIDED = CLKC_RISE + 1.0e-9
-# Longest internal step. 30 ps would save a quarter of the time points,
-# but moved two of the 24 offsets of four mismatch samples by a step.
-LONGEST_STEP = 20e-12
+DECIDED = CLKC_RISE + 0.7e-9
+# Longest internal step. 30 ps takes a fifth fewer time points than
+# 20 ps. Over four mismatch samples it moved two of the 24 offsets by one
+# step, each from a trip that lies within a small part of a step of a
+# level (25 ps moved one of them too); 50 ps moved another.
+LONGEST_STEP = 30e-12
 
 
 def search_grid(step_mv=STEP_MV):
