@@ -215,7 +215,7 @@ compression reached 2.5%.
 ==============
 
 The stage's figures per corner are given below. They come from the
-clean-clone run of ``.ci/run`` at commit 1792591, whose sign-off runs
+clean-clone run of ``.ci/run`` at commit 617834e, whose sign-off runs
 simulate the amplifier extracted from its layout and every other block as
 its schematic, with junction areas and estimated wire loads (the extracted
 column of the view table further down). The limits are the specification's.
@@ -293,10 +293,10 @@ analysis.
      - 1.000
    * - cubic compression at full residue, transfer bench (%)
      - at most 1.5
-     - 0.98
-     - 1.25
-     - 1.18
-     - 1.26
+     - 0.99
+     - 1.38
+     - 1.22
+     - 1.28
    * - model against transistors, best-fit stage gain (%)
      - +/-0.5
      - -0.003
@@ -329,7 +329,7 @@ reads the residue on the DAC's bottom plates. The calibration needs it at
 1.5% or less (review case T9 gives the loop model).
 
 Every binding row holds with at least 10% margin but noise at fast_hot,
-which has 7%. The amplifier's output noise on the next stage's capacitors
+which has 7%, and compression at slow_cold, which has 8%. The amplifier's output noise on the next stage's capacitors
 is nearly fixed (174 uV at fast_hot), so the input-referred figure falls only
 with gain, and 117 uV would need G of 2.07 at fast_hot. The gain spread
 over the corners (slow_cold 7.9% above slow_hot's -6.9%) then puts
@@ -337,9 +337,15 @@ slow_cold past +9%, or costs compression through a shorter degeneration
 resistor. The sampled kT/C term (80 uV at fast_hot) is set by the DAC's seven
 300 fF units.
 
-The stage ramp reads 1.41 to 1.47% compression at the slow corners, because
-its cubic is fitted to 20 samples. The transfer bench's 28 samples spread
-evenly over the residue give the figures above.
+The compression's margin at slow_cold is that of its estimate. The
+transfer bench fits its cubic to 14 conversions, one for each DAC code and
+PN level, spread evenly over the residue; the same bench at slow_cold
+(extracted amplifier) read 1.378% with 14 conversions, 1.346% with 20 and
+1.255% with 28, so the estimate moves by up to 0.12 points with the
+residues it is fitted to, and the 14-conversion form reads the most. With
+28 conversions (the CI run at 1792591) the four corners read 0.98, 1.25,
+1.18 and 1.26%. The stage ramp reads 1.41 to 1.47% at the slow corners,
+because its cubic is fitted to 20 samples across every code.
 
 The held residue of the typical stage ramp against the amplified residue
 x - g D is shown below, drawn by ``make plots`` from the stage run folder
@@ -355,7 +361,7 @@ stage bench's own transfer run at the corner (Section 7.2). No run of the
 whole stage with every block as its schematic was made for these figures,
 so that column is empty.
 
-.. list-table:: Best-fit stage gain by view (CI run at 1792591)
+.. list-table:: Best-fit stage gain by view (CI run at 617834e)
    :header-rows: 1
 
    * - Corner
@@ -465,7 +471,7 @@ Section 6.
 -----------
 
 The calibrated figures per corner are given below. They come from the
-calibration bench of the clean-clone ``.ci/run`` at commit 1792591, on the
+calibration bench of the clean-clone ``.ci/run`` at commit 617834e, on the
 model with its parameters from that run's block runs (extracted amplifier,
 other blocks schematic) and the comparator offset pattern. Each start runs
 3.4e7 conversions of a -1 dBFS sine at 19.0 MHz (31129 cycles in 2^16
@@ -474,7 +480,7 @@ figure holds alpha1 at 1/(b1 g) and alpha3 at zero. Settled is the first
 block, of those taken every 2^21 conversions, from which every later block
 lies within 1 dB of the last.
 
-.. list-table:: Calibration on the model (CI run at 1792591)
+.. list-table:: Calibration on the model (CI run at 617834e)
    :header-rows: 1
 
    * - Figure
@@ -587,12 +593,17 @@ from the same run folder, are shown below.
 8. Comparator offsets
 =====================
 
-Each comparator's offset is found by a binary search to 1 mV over
-+/-250 mV around its threshold, with its tap partner deciding on the same
-input, over 30 fixed-seed mismatch samples at typical (``.ci/run`` at
-commit 54d39f9, schematic). The results are given below.
+Each comparator's offset is found by a search over +/-250 mV around its
+threshold, with its tap partner deciding on the same input, one 2.15 ns
+conversion a decision. The search starts at the threshold, reaches out
+16, 48 and 144 mV and then to the window's edge until it has a level on
+each side of the trip, and then halves that bracket to 1 mV, or to 16 mV
+beyond +/-64 mV, where every trip fails the 40 mV row by far. The 30
+fixed-seed mismatch samples at typical of the clean-clone ``.ci/run`` at
+commit 617834e (schematic) took 36 to 40 decisions each, and their offsets
+are given below.
 
-.. list-table:: Comparator offsets over 30 mismatch samples (typ)
+.. list-table:: Comparator offsets over 30 mismatch samples (typ, CI run at 617834e)
    :header-rows: 1
 
    * - Comparator
@@ -601,35 +612,40 @@ commit 54d39f9, schematic). The results are given below.
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - 1
-     - 2.03
-     - 7.33
-     - -20.0
+     - 2.07
+     - 7.30
+     - -19.8
      - 24.0
    * - 2
-     - -0.43
-     - 5.99
+     - -0.37
+     - 6.00
      - -18.4
-     - 17.5
+     - 17.6
    * - 3
-     - 1.17
-     - 7.41
-     - -21.1
-     - 23.4
+     - 1.20
+     - 7.34
+     - -20.8
+     - 23.2
    * - 4
-     - -3.90
-     - 7.71
-     - -27.0
-     - 19.2
+     - -3.87
+     - 7.64
+     - -26.8
+     - 19.0
    * - 5
-     - -1.73
-     - 8.06
-     - -25.9
-     - 22.5
+     - -1.70
+     - 8.04
+     - -25.8
+     - 22.4
    * - 6
-     - -1.27
-     - 10.55
-     - -32.9
-     - 30.4
+     - -1.30
+     - 10.61
+     - -33.1
+     - 30.5
+
+The earlier binary search (nine decisions a comparator, 2.8 ns
+conversions, 20 ps steps; CI run at 1792591) read the same samples within
+0.26 mV at every mean - 3 sigma and mean + 3 sigma (comparator 6: -32.9 and
++30.4 mV); doc/failures.rst 4.6 gives the change.
 
 The first cut showed mean offsets of +6.7 to -7.7 mV that pulled the outer
 thresholds toward zero, because a partner's plate step on a shared tap
@@ -646,8 +662,9 @@ listed in signoff/pending.
 
 The DAC, the amplifier and its load were run over 30 fixed-seed mismatch
 samples at typical with the transfer bench (``make mismatch``, the kit's
-mismatch models for MOS, rppd and cap_cmim, extracted amplifier). The
-results are given below.
+mismatch models for MOS, rppd and cap_cmim, extracted amplifier), when
+that bench had 28 conversions; it has 14 since (Section 6). The results
+are given below.
 
 .. list-table:: DAC, amplifier and load over 30 mismatch samples (typ)
    :header-rows: 1
@@ -727,8 +744,9 @@ stage gain plus three sigma of mismatch).
 Each block's shortest bench was run once at the crossings of process,
 supply, temperature and passives that the specification's ranges allow
 (``make crossed``, studies/crossed.toml, extracted amplifier, no
-mismatch). The locked corners were not changed. The figures are given
-below.
+mismatch), when the transfer bench had 28 conversions and the comparator
+bench the binary search that Section 8 compares. The locked corners
+were not changed. The figures are given below.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -835,10 +853,10 @@ output, equal on the two sides within 0.2 fF, and 340 fF in all
 The calibration logic goes through the kit's stock OpenROAD flow
 (flow/run.sh) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries, a 25 ns clock and a 5% derate on late and early paths. Its
-results in the CI run at 1792591 are listed below. The worst setup path,
+results in the CI run at 617834e are listed below. The worst setup path,
 at the slow corner, arrives at about 10 ns of the 25 ns period.
 
-.. list-table:: Calibration logic after routing (flow bench, CI run at 1792591)
+.. list-table:: Calibration logic after routing (flow bench, CI run at 617834e)
    :header-rows: 1
 
    * - Figure
@@ -885,7 +903,7 @@ below.
        track phase (sampler and DAC); an estimate, because ngspice has no
        periodic noise analysis
    * - comparator
-     - the sub-ADC, one 2.45 ns conversion for each decision of a search
+     - the sub-ADC, one 2.15 ns conversion for each decision of a search
        per comparator (six decisions for a trip within 16 mV of its
        threshold), 30 mismatch samples at typical
    * - startup
@@ -918,8 +936,8 @@ below.
        and fast libraries and a 5% derate (flow/run.sh); no corner
 
 The benches' source impedances, references, edges and next-stage load are
-those of Section 3. The planted faults and what caught them in the same CI
-run are listed below.
+those of Section 3. The planted faults and what caught them in the CI run
+at 617834e are listed below.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -929,7 +947,7 @@ run are listed below.
      - Caught by
    * - ladder taps 1 and 3 exchanged
      - comparator_offset_1
-     - mean + 3 sigma of +166.6 mV
+     - mean + 3 sigma of +169.1 mV
    * - bias start-up removed from the schematic and the layout
      - startup
      - current_ratio of 0.0018 after the kick
@@ -938,7 +956,7 @@ run are listed below.
      - no match
    * - ladder taps 1 and 3 exchanged, seen by the model
      - sndr_calibrated
-     - SNDR of 56.4 dB at typical (56.4 to 60.5 dB over the corners and
+     - SNDR of 56.9 dB at fast_hot (56.9 to 60.6 dB over the corners and
        both starts)
    * - alpha1 stepped with the gain error instead of against it
      - logic_bench

@@ -199,7 +199,7 @@ design.
        this comparator's tap. The window is +/-250 mV, because a fault
        clamped at +/-45 mV read the same in every sample and was refused as
        not measured. The search first reaches out from the threshold and
-       then halves, to 1 mV within +/-64 mV and 8 mV beyond
+       then halves, to 1 mV within +/-64 mV and 16 mV beyond
        (doc/failures.rst 4.6).
      - comparator; tests/test_comparator_post.py;
        tests/test_comparator_search.py; fault ladder_tap_swap

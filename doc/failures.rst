@@ -174,7 +174,8 @@ schematic block runs at the corner named.
 3.7 Offsets quantized by the staircase
    The staircase bench stepped 4 to 15 mV near each trip point, so a
    reading stood for a band of 5 to 10 mV. It became a binary search per
-   comparator, one conversion for each decision, to 1 mV.
+   comparator, one conversion for each decision, to 1 mV (4.6 gives its
+   present form).
 
 3.8 Ladder fault read as not measured
    With the search window at +/-45 mV, the exchanged taps clamped
@@ -220,17 +221,25 @@ schematic block runs at the corner named.
 
 4.6 Comparator search over CI's time budget
    The comparator bench halved a +/-250 mV window nine times for each
-   comparator, 54 conversions a sample, wherever the trip lay. With the
-   ladder fault rerunning the 30 samples two at a time, the clean-clone CI
-   run at 1792591 took 52.1 minutes and 250 CPU minutes, of which the
-   comparator samples took about 100. The search now starts at the
-   threshold, reaches out 16, 48 and 144 mV and then to the window's edge
-   until it has a level on each side of the trip, and halves that bracket
-   to 1 mV, or to 8 mV beyond +/-64 mV, where every trip fails the 40 mV
-   row by far. A trip within 16 mV takes six conversions, and four
-   mismatch samples gave the same offsets as the old search with 37 to 39
-   conversions instead of 54. The sub-ADC runs of the model use the same
-   search at 4 mV, with 26 conversions instead of 42.
+   comparator, 54 conversions of 2.8 ns a sample, wherever the trip lay.
+   With the ladder fault rerunning the 30 samples two at a time, the
+   clean-clone CI run at 1792591 took 52.1 minutes and 250 CPU minutes, of
+   which the comparator samples took about 100. The search now starts at
+   the threshold, reaches out 16, 48 and 144 mV and then to the window's
+   edge until it has a level on each side of the trip, and halves that
+   bracket to 1 mV, or to 16 mV beyond +/-64 mV, where every trip fails the
+   40 mV row by far. A trip within 16 mV takes six conversions. Each
+   conversion is 2.15 ns long, with the phases 0.15 ns earlier and the
+   decision's sign read 0.7 ns after clkc, and steps of at most 30 ps.
+   Four mismatch samples took 37 to 39 conversions instead of 54, and 22
+   of their 24 offsets were the same; the other two moved by one step,
+   each a trip within a small part of a step of a level, through the
+   30 ps step (with 20 ps all 24 were the same). The ladder fault's
+   samples take 40 to 44 conversions. The sub-ADC runs of the model use
+   the same search at 4 mV, with 26 conversions instead of 42. In the
+   clean-clone CI run at 617834e the six comparator rows moved by at most
+   0.26 mV, the model's thresholds and every calibration figure were the
+   same, and CI took 33.8 minutes and 190.9 CPU minutes.
 
 5. Layout
 =========

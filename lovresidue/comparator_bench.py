@@ -166,7 +166,8 @@ Xsubadc inp inn vrefp vrefn vcma phi1 phi1e phi2 clkc
 * conversion, as in the stage, so the plates of the other five load the
 * ladders while one is searched.
 * reltol 1e-3 and a 20 ps step gave the same six offsets as 1e-4 and 5 ps
-* on a mismatch sample, in a third of the CPU time.
+* on a mismatch sample, in a third of the CPU time; the {LONGEST_STEP * 1e12:.0f} ps step
+* moves a trip that lies within a small part of a step of a level by a step.
 .option reltol=1e-3
 
 .control

@@ -29,7 +29,7 @@ amplifier extracted from that layout, with the other blocks as schematics.
 ## 1 Results
 
 The table lists the stage's figures per corner. Every figure comes from one
-run of `.ci/run` in a clean clone at commit 1792591 (the sign-off runs of
+run of `.ci/run` in a clean clone at commit 617834e (the sign-off runs of
 signoff/lovresidue.toml and signoff/resamp.toml). The transistor rows run
 the amplifier extracted from its layout with the other blocks as
 schematics; the command labels them "on the schematic" because most blocks
@@ -55,7 +55,7 @@ signoff/pending.
 | settling | settling.error_mv (mV, worse order) | extracted | <= 0.5 | | 0.27 | 0.09 | |
 | noise | noise.input_uvrms (uV, estimate) | extracted | <= 130 | 101.6 | 82.1 | 106.0 | 120.5 |
 | noise_stretch | noise.input_uvrms (uV, estimate) | extracted | <= 100 (stretch) | 101.6 | 82.1 | 106.0 | 120.5 |
-| comparator_offset_1 to _6 | comparator.offsetK_mv (mV) | schematic | +/-40 | -32.9 to +30.4 (comparator 6) | | | |
+| comparator_offset_1 to _6 | comparator.offsetK_mv (mV) | schematic | +/-40 | -33.1 to +30.5 (comparator 6) | | | |
 | startup | startup.current_ratio | extracted | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 |
 | logic_bench | logic_bench.failures | model with logic | 0 | 0 | | | |
 | logic_reset | logic_reset.unknown_outputs | logic | 0 | 0 | | | |
@@ -64,7 +64,7 @@ signoff/pending.
 | logic_hold_slack | flow.hold_slack_ns (ns, slow and fast) | routed logic | >= 0 | 0.11 | | | |
 | logic_area | flow.core_area_um2 (um2) | routed logic | reported | 156430 | | | |
 | amp_settling | amp.settling_error_mv (mV, resamp alone) | extracted | <= 0.5 | | 0.025 | 0.13 | |
-| compression (project) | transfer.compression_pct (%) | extracted | <= 1.5 | 0.98 | 1.25 | 1.18 | 1.26 |
+| compression (project) | transfer.compression_pct (%), 14 conversions | extracted | <= 1.5 | 0.99 | 1.38 | 1.22 | 1.28 |
 | sampler_stress (project) | stress.terminal_ratio | extracted | <= 1 | 1.019 | 1.023 | 1.018 | 1.018 |
 | core_area | resamp.area_um2 (um2) | layout | reported | 6802 | | | |
 
@@ -73,15 +73,16 @@ corner and stands in signoff/pending with its attempts in
 doc/attempts/sampler_stress.rst. The stretch rows noise_stretch (three
 corners) and sndr_calibrated_stretch (all but slow_cold) are missed. All
 planted faults are caught: the ladder's taps 1 and 3 exchanged, once on
-comparator_offset_1 (+166.6 mV at mean + 3 sigma) and once through the
-model's sub-ADC run on sndr_calibrated (56.4 dB at typical); the bias
+comparator_offset_1 (+169.1 mV at mean + 3 sigma) and once through the
+model's sub-ADC run on sndr_calibrated (56.9 to 60.6 dB over the corners
+and both starts); the bias
 without its start-up devices (current_ratio 0.0018); an alpha1 step of the
 wrong sign in the logic (26 failed checks in logic_bench); and one
 input-pair unit of the layout wired to the other side (lvs).
 
 The held residue of the typical stage ramp against the amplified residue
-is shown below, drawn by `make plots` from the stage run folder of the same
-CI run.
+is shown below, drawn by `make plots` from the stage run folder of the CI
+run at 1792591, whose stage figures are the same as those above.
 
 ![stage transfer](doc/figures/stage_transfer.png)
 
@@ -111,7 +112,7 @@ benches simulate it extracted. Other targets, all outside CI:
 | --- | --- |
 | `make bench BENCH=settling CORNER=slow_hot` | one bench at one corner |
 | `make transfer CORNER=slow_cold` | the DAC, amplifier and load transfer (gain, compression, b0 to b3) |
-| `make lengths CORNER=typ` | the shortened stage and sine benches against their longer forms |
+| `make lengths CORNER=typ` | the shortened stage, sine and transfer benches against their longer forms |
 | `make crossed` | each block's shortest bench at five crossed corners (studies/crossed.toml) |
 | `make mismatch` | the DAC, amplifier and load over 30 mismatch samples at typical |
 | `make calibration CORNER=fast_hot` | the model with the calibration logic at one corner (the CI bench) |
@@ -121,44 +122,55 @@ benches simulate it extracted. Other targets, all outside CI:
 
 ## 4 Simulation time
 
-The clean-clone `.ci/run` at commit 1792591 on this 8-core machine took
-3125 s (52.1 minutes) and passed, with 248.5 minutes of user and 1.8
-minutes of system CPU (`time bash .ci/run`). Its parts were the stage's
-specification runs (1563 s), the stage's four faults (1536 s) and the
-amplifier's configuration (about 30 s). That is over the 40 minutes and
-200 CPU minutes that CI must keep to, and signoff/pending carries it as
-ci_budget. The run time of each bench in that run, with up to eight runs
-at once, is listed below.
+The clean-clone `.ci/run` at commit 617834e on this 8-core machine took
+2028 s (33.8 minutes) and passed, with 189.3 minutes of user and 1.6
+minutes of system CPU (`time bash .ci/run`), within the 40 minutes and 200
+CPU minutes that CI must keep to. Its parts were the stage's specification
+runs (1378 s), the stage's four faults (618 s) and the amplifier's
+configuration (about 30 s). The run time of each bench in that run, with up
+to eight runs at once, is listed below against the plan's CPU budget
+(../shared/architecture.md Section 4.6; every run here is one thread but
+the flow's two).
 
-| Bench | Corners | Run time per corner (s) |
-| --- | --- | --- |
-| sine (32 conversions) | typ | 1032 |
-| stage (20 conversions, then the model's transfer and noise runs and the model) | typ, slow_cold, slow_hot, fast_hot | 718, 997, 692, 695 |
-| comparator | typ, 30 samples | 100 a sample on average (113 at most), 2993 in all |
-| calibration (block runs, Verilator build, two 3.4e7-conversion runs, one frozen run) | typ, slow_cold, slow_hot, fast_hot | 194, 197, 188, 214 |
-| flow (two threads) | none | 507 |
-| settling | slow_cold, slow_hot | 275, 199 |
-| transfer | typ, slow_cold, slow_hot, fast_hot | 205, 203, 181, 202 |
-| stress | typ, slow_cold, slow_hot, fast_hot | 103, 136, 104, 98 |
-| logic_bench | none | 135 |
-| startup | every corner | 35 to 38 |
-| noise | every corner | 7 to 10 |
-| logic_reset | none | under 1 |
-| amp (signoff/resamp.toml, with DRC, LVS and extraction) | slow_cold, slow_hot | about 30 for the whole configuration |
+| Bench | Corners | Run time per corner (s) | Plan (CPU minutes) |
+| --- | --- | --- | --- |
+| sine (32 conversions) | typ | 1144 | 15 |
+| stage (20 conversions, then the model's transfer and noise runs and the model) | typ, slow_cold, slow_hot, fast_hot | 796, 1094, 777, 775 | 16 a corner |
+| comparator | typ, 30 samples | 56 a sample on average (66 at most), 1670 in all; 36 to 40 decisions a sample | 1 a sample |
+| calibration (block runs, Verilator build, two 3.4e7-conversion runs, one frozen run) | typ, slow_cold, slow_hot, fast_hot | 202, 208, 189, 200 | 4 a corner |
+| flow (two threads) | none | 462 (10.9 CPU minutes) | 10 |
+| settling | slow_cold, slow_hot | 288, 218 | 2 a corner |
+| transfer (14 conversions) | typ, slow_cold, slow_hot, fast_hot | 105, 102, 92, 97 | |
+| stress | typ, slow_cold, slow_hot, fast_hot | 116, 154, 115, 106 | |
+| logic_bench | none | 157 | |
+| startup | every corner | 43 to 45 | 2 a corner |
+| noise | every corner | 9 to 11 | 2 a corner |
+| logic_reset | none | about 1 | |
+| amp (signoff/resamp.toml, with DRC, LVS and extraction) | slow_cold, slow_hot | about 30 for the whole configuration | 6 |
 
-The flow alone took 13.5 CPU minutes on one thread in a separate run
-(flow/run.sh), against the plan's 10. The earlier clean-clone run at
-commit 54d39f9, before the model and the logic, took 1416 s and 139.8 CPU
-minutes, and its benches ran 1.3 to 1.6 times faster than in the run above
-(sine 767 s, comparator 64 s a sample), because fewer runs shared the
-machine at once. The faults run the comparator samples of the ladder
-fault only a few at a time, so they set most of the fault time. A
-`make records` run outside CI shared the machine for the last ten minutes
-of the fault runs.
+The faults took 618 s: the ladder fault reran the 30 comparator samples
+two at a time (617 s, 20.5 CPU minutes, 40 to 44 decisions a sample),
+the same taps seen by the model reran the calibration at every corner
+(296 s), the logic fault the logic bench (97 s) and the bias fault the
+startup bench (59 s), about 33.5 CPU minutes in all against the plan's 40.
+The totals keep to the budget, but four lines of the plan do not: the sine
+(19.1 minutes against 15), the stage at slow_cold (18.2 minutes against
+16; the other corners took 12.9 to 13.3), the settling bench (4.8 and 3.6 minutes
+against 2) and the flow (10.9 against 10). signoff/pending lists them as
+bench_times. The same benches ran about 12% faster in the
+clean-clone run at ae041a7 an hour earlier (stage 684 to 995 s, sine
+1032 s), so the machine's own speed moves these figures by that much.
 
-The sine and the stage ramp were
-shortened from 64 and 40 conversions, and `make lengths CORNER=typ` ran both
-forms once on the design before the amplifier was drawn:
+The run before these changes, at commit 1792591, took 3125 s and 250.3
+CPU minutes: its comparator search took 54 conversions of 2.8 ns a sample
+wherever the trip lay (about 100 s a sample), and the ladder fault's rerun
+of the 30 samples, two at a time, took 1534 s. doc/failures.rst 4.6 gives
+the present search.
+
+The sine, the stage ramp and the transfer bench were shortened, and
+`make lengths` runs each against its longer form at one corner. The sine
+and the ramp were compared at typical (`make lengths CORNER=typ`) on the
+design before the amplifier was drawn:
 
 | Bench | Short form | Long form |
 | --- | --- | --- |
@@ -166,9 +178,23 @@ forms once on the design before the amplifier was drawn:
 | stage | 20 conversions: gain error -0.95%, nonlinearity 0.60%, compression 1.42%, rebuild 0.93 LSB, 206 s | 40 conversions: gain error -1.00%, nonlinearity 0.47%, compression 1.27%, rebuild 0.45 LSB, 406 s |
 
 The short ramp fits its cubic to fewer points and reads 0.1 to 0.15 points
-more nonlinearity and compression than the long one. The compression row
-therefore uses the transfer bench, whose 28 conversions are spread evenly
-over the residue.
+more nonlinearity and compression than the long one, so the compression
+row uses the transfer bench. The transfer bench went from 28 conversions
+to 14, one for each DAC code and PN level. `make lengths CORNER=fast_hot`
+at 617834e's sources (schematic amplifier) and a run of the same bench at
+14, 20 and 28 conversions at slow_cold (extracted amplifier, scratch
+configuration) gave the figures below.
+
+| Corner (view) | 14 conversions | 20 conversions | 28 conversions |
+| --- | --- | --- | --- |
+| fast_hot (schematic) | compression 1.358%, gain error -1.93%, nonlinearity 0.38% | not run | compression 1.335%, gain error -1.84%, nonlinearity 0.43% |
+| slow_cold (extracted) | compression 1.378%, gain error 7.78%, nonlinearity 0.39% | compression 1.346%, gain error 7.83%, nonlinearity 0.39% | compression 1.255%, gain error 7.91%, nonlinearity 0.42% |
+
+The cubic's estimate moves with the residues that it is fitted to, by up
+to 0.12 points at slow_cold, and the 14-conversion form reads the most
+compression at both corners. In the two CI runs it read 0.002 to 0.12
+points above the 28-conversion form at every corner (README Section 1
+gives the present figures).
 
 ## 5 Files
 
