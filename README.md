@@ -157,9 +157,9 @@ The totals keep to the budget, but four lines of the plan do not: the sine
 (19.1 minutes against 15), the stage at slow_cold (18.2 minutes against
 16; the other corners took 12.9 to 13.3), the settling bench (4.8 and 3.6 minutes
 against 2) and the flow (10.9 against 10). signoff/pending lists them as
-bench_times. The same benches ran about 12% faster in the
-clean-clone run at ae041a7 an hour earlier (stage 684 to 995 s, sine
-1032 s), so the machine's own speed moves these figures by that much.
+bench_times. The same benches ran about 12% faster in the clean-clone
+run at ae041a7 just before (stage 684 to 995 s, sine 1032 s), so the
+machine's own speed moves these figures by that much.
 
 The run before these changes, at commit 1792591, took 3125 s and 250.3
 CPU minutes: its comparator search took 54 conversions of 2.8 ns a sample
@@ -180,10 +180,12 @@ design before the amplifier was drawn:
 The short ramp fits its cubic to fewer points and reads 0.1 to 0.15 points
 more nonlinearity and compression than the long one, so the compression
 row uses the transfer bench. The transfer bench went from 28 conversions
-to 14, one for each DAC code and PN level. `make lengths CORNER=fast_hot`
-at 617834e's sources (schematic amplifier) and a run of the same bench at
-14, 20 and 28 conversions at slow_cold (extracted amplifier, scratch
-configuration) gave the figures below.
+to 14, one for each DAC code and PN level. The transfer part of `make
+lengths` at fast_hot (`signoff sim studies/lengths.toml transfer
+transfer_long`, schematic amplifier) and a run of the same bench at 14, 20
+and 28 conversions at slow_cold (extracted amplifier, scratch
+configuration), both with the transfer bench of 617834e, gave the figures
+below.
 
 | Corner (view) | 14 conversions | 20 conversions | 28 conversions |
 | --- | --- | --- | --- |
@@ -192,9 +194,9 @@ configuration) gave the figures below.
 
 The cubic's estimate moves with the residues that it is fitted to, by up
 to 0.12 points at slow_cold, and the 14-conversion form reads the most
-compression at both corners. In the two CI runs it read 0.002 to 0.12
-points above the 28-conversion form at every corner (README Section 1
-gives the present figures).
+compression at both corners. In the CI runs at ae041a7 and 617834e (the
+same figures) it read 0.002 to 0.12 points above the 28-conversion form of
+the run at 1792591 at every corner; Section 1 gives the present figures.
 
 ## 5 Files
 
