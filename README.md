@@ -157,9 +157,15 @@ The totals keep to the budget, but four lines of the plan do not: the sine
 (19.1 minutes against 15), the stage at slow_cold (18.2 minutes against
 16; the other corners took 12.9 to 13.3), the settling bench (4.8 and 3.6 minutes
 against 2) and the flow (10.9 against 10). signoff/pending lists them as
-bench_times. The same benches ran about 12% faster in the clean-clone
-run at ae041a7 just before (stage 684 to 995 s, sine 1032 s), so the
-machine's own speed moves these figures by that much.
+bench_times. The machine's own speed moves these figures by about 12%.
+A second clean-clone run at 38ce419, whose changes after 617834e touch
+only the docs, signoff/pending and a comment in the comparator deck, gave
+the same figures in 1833 s (30.6 minutes) with 170.5 minutes of user and
+1.4 of system CPU. Its specification runs took 1211 s and its faults
+596 s, with the sine at 981 s, the stage at 696, 949, 671 and 681 s, the
+comparator at 47 s a sample (59 at most), the calibration at 148 to 172 s,
+the settling bench at 272 and 202 s and the flow at 428 s (10.4 CPU
+minutes).
 
 The run before these changes, at commit 1792591, took 3125 s and 250.3
 CPU minutes: its comparator search took 54 conversions of 2.8 ns a sample
