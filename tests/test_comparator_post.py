@@ -21,7 +21,7 @@ def search_rows(offsets, step_mv=STEP_MV):
     rows = []
     for k in range(1, 7):
         low, high, reach, index = -1, levels, first_reach, centre
-        for count in range(1, MOST_DECISIONS + 1):
+        for _ in range(MOST_DECISIONS):
             level = level_mv(index, step_mv)
             # comparator j sees the same input, level + t_k - t_j from its own threshold
             outputs = [1.2 if level + threshold_mv(k) - threshold_mv(j) > offset else -1.2

@@ -14,13 +14,14 @@ import pytest
 from lovresidue.benchgen import COMMON_MODE, FULL_SCALE_VOLTS
 from lovresidue.comparator_bench import RECORD, comparator_deck
 from lovresidue.comparator_post import offsets_mv, read_record
+from lovresidue.model import thresholds
 from test_comparator_post import search_rows
 
 
 def ideal_comparators(offsets_mv_):
     lines = ["ideal comparators", f"vsp sp 0 {COMMON_MODE}", f"vsn sn 0 {COMMON_MODE}"]
-    for k, offset in enumerate(offsets_mv_, 1):
-        trip = (2 * k - 7) / 7 * FULL_SCALE_VOLTS + offset * 1e-3
+    for k, threshold in enumerate(thresholds(offsets_mv_), 1):
+        trip = threshold * FULL_SCALE_VOLTS
         lines += [f"bd{k} d{k}p 0 v = (v(sp) - v(sn) > {trip:.9g}) ? 0.6 : -0.6", f"rd{k} d{k}n 0 1k"]
     return "\n".join(lines) + "\n"
 
