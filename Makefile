@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: all sine bench transfer calibration records decks check signoff test plots lengths crossed mismatch clean
+.PHONY: all sine bench transfer calibration records levels loopgain decks check signoff test plots lengths crossed stress mismatch clean
 
 # main job: the whole stage converting a sine at typical
 all: sine
@@ -33,6 +33,17 @@ calibration: layout
 # the model, beyond the CI budget
 records: layout
 	$(SIGNOFF) sim studies/records.toml records --corner $(CORNER) --out build/records
+
+# calibrated, oracle and frozen SNDR against input level on the model
+# with the logic, beyond the CI budget
+levels: layout
+	$(SIGNOFF) sim studies/levels.toml levels --corner $(CORNER) --out build/levels
+	$(PYTHON) -m lovresidue.plots levels build/levels/spec/levels/$(CORNER) "model with logic, $(CORNER)"
+
+# alpha1 and alpha3 loop gain per window for a set of inputs, from the
+# logic bench's model
+loopgain:
+	$(PYTHON) -m lovresidue.loop_gain
 
 # generated bench decks must match their generator
 decks:
@@ -92,6 +103,10 @@ lengths: decks
 CROSSINGS := slow_cold_fastpass,fast_hot_low,fast_cold_high,typ_slowpass,typ_fastpass
 crossed: decks layout
 	$(SIGNOFF) sim studies/crossed.toml stress transfer startup noise settling comparator --samples 0 -j 4 --corner $(CROSSINGS) --out build/crossed
+
+# sampler stress bench beside the stage ramp that holds its row, at CORNER
+stress: decks layout
+	$(SIGNOFF) sim studies/stress.toml stress stage -j 2 --corner $(CORNER) --out build/stress-$(CORNER)
 
 # DAC, amplifier and load over 30 fixed-seed mismatch samples at typical
 mismatch: layout

@@ -401,18 +401,36 @@ D_res = alpha1 D_o + alpha3 D_o^3, and estimates the two coefficients from
 the statistics of D_res against the PN bit p. With Delta = 2/7 and
 W = Delta/10, the instantaneous gain error compares D_res with -Delta/2
 when p = +1 and with +Delta/2 when p = -1, and the instantaneous nonlinear
-error compares the counts in windows of width W at both ends of each
-conditional range (equations 23 to 50 of the reference). alpha1 is stepped
-against the gain error's sign and alpha3 with the nonlinear error's sign,
-in power-of-two steps, and alpha3 moves only while the loop is locked.
+error compares the counts beyond the windows of width W at both ends of
+each conditional range (equations 23 to 50 of the reference). Every
+comparison carries a dither uniform over two backend codes, so the mean
+signs move smoothly with alpha1 and alpha3 rather than in steps of one code.
 
-Errors are summed over windows of 2^18 conversions and committed at the
-window's end, only from an accepted window. A window is accepted for alpha1
-when each of four gain probes, a band Delta/8 wide on either side of
--Delta/2 for p = +1 and of +Delta/2 for p = -1, holds 1024 conversions or
-more. Lock and alpha3 also need the four cubic windows to hold as many. A
-DC, idle or small input fills at most one band of a pair, so it never moves
-or locks the loop. The settings are listed below.
+The signs are summed over windows of 2^18 conversions. At a window's end
+alpha1 moves against its summed gain signs, shifted down by the power of
+two at or above the number of conversions that fell within Delta/64 of the
+comparison levels (2^10 at least), and by 2^-6 more. The summed signs grow
+with the residue density at the comparison levels, and that count measures
+the same density, so the loop gain per window stays between 1/8 and 1/2
+for every input: 0.49 for a uniform input, 0.30 for the -1 dBFS test sine
+and 0.31 to 0.36 for sines that peak on a DAC level, where the fixed steps
+of earlier logic gave 2.5 to 5.0 and limit-cycled (``make loopgain``).
+alpha3 moves with its summed nonlinear signs, shifted down by the power of
+two at or above the count in its windows, and by 2^-2 more.
+
+A window moves alpha1 only when each of four gain probes, a band Delta/8
+wide on either side of -Delta/2 for p = +1 and of +Delta/2 for p = -1,
+holds 1024 conversions or more. The nonlinear signs of a segment (a
+sub-ADC code) count only when the codes on both sides of it occur 1024
+times or more in the window, so the input crossed the whole segment and
+both ends of its residue range fill for the cubic's reason alone. The two
+outer segments never count. Lock and alpha3 need full gain probes and 1024
+conversions or more in the counted segments' windows, so a DC, idle or
+small input, or one that sits on a DAC level, never moves alpha3 or locks.
+Once locked, alpha1's step is a power of two smaller, and both steps take a
+further power of two at 16, 32, 64 and more locked windows (alpha1 once
+only), so the loops first converge and then average their sign noise as a
+running mean would. The settings are listed below.
 
 .. list-table:: Estimator settings
    :header-rows: 1
@@ -421,16 +439,27 @@ or locks the loop. The settings are listed below.
      - Value
    * - window
      - 2^18 conversions
-   * - acceptance count, each probe
+   * - acceptance count, each gain probe, each counted code, all counted
+       cubic windows
      - 1024 conversions (2^-8 of a window)
-   * - alpha1 step, before and after lock
-     - 2^-18, 2^-21 a conversion
+   * - alpha1 step before lock
+     - summed gain signs x 2^-(6 + k1), 2^k1 the power of two at or above
+       the count within Delta/64 of the comparison levels, 2^10 at least
+   * - alpha1 step once locked
+     - 2^-1 of the above, 2^-2 from the 16th locked window on
    * - alpha3 step, while locked
-     - 2^-19 a conversion
+     - summed nonlinear signs of the counted segments x 2^-(2 + k3 + n),
+       2^k3 the power of two at or above their window count, n = 0 to 6,
+       one more at each doubling of the locked windows from 16
+   * - comparison dither
+     - uniform, 16 steps of 2^-15 (two backend codes at alpha1 near 1/2),
+       LFSR x^20 + x^17 + 1
    * - lock
-     - three accepted windows in a row with a summed gain error below 2^10
+     - three accepted windows in a row with |summed gain signs| below 2^-5
+       of 2^k1 (about 0.2% of gain error for a uniform input)
    * - loss of lock
-     - one window accepted for alpha1 with a summed gain error of 2^11 or more
+     - one window accepted for alpha1 with |summed gain signs| of 2^-3 of
+       2^k1 and 2048 or more
    * - integrators
      - alpha1 and alpha3, 24 bits, signed Q2.22, saturating
    * - correction arithmetic
@@ -440,8 +469,8 @@ or locks the loop. The settings are listed below.
    * - PN sequence
      - LFSR x^23 + x^18 + 1, period 8388607, nonzero reset seed
 
-7.2 Model
----------
+7.2 Model and oracle
+--------------------
 
 model/stage_model.sv is a real-number model of the stage with an ideal
 12-bit backend. For each conversion it takes
@@ -462,6 +491,14 @@ bench's .noise estimate. The calibration bench adds comparator offsets at
 the specification's 40 mV limit as a fixed pattern (+40, -40, +40, -40,
 +40, -40 mV for comparators 1 to 6), because a corner run has no mismatch.
 
+The model also gives the oracle's output: the same conversion corrected
+with alpha1 = 1/(b1 g) and alpha3 = -b3 alpha1/b1^3 held from reset. The
+estimator's figure of merit is the shortfall, the oracle's SNDR less the
+calibrated SNDR over the same record. The oracle's alpha3 cancels the
+cubic but leaves the fifth-order term that alpha3 D_o^3 adds, so a
+correction slightly above it can beat it, and a shortfall below zero is
+possible.
+
 The stage bench drives the same residue path with its own ramp's sampled
 inputs, decided codes and PN bits, without the offset pattern, and compares
 the two best-fit gains (model_agreement). The figures of both are in
@@ -471,16 +508,17 @@ Section 6.
 -----------
 
 The calibrated figures per corner are given below. They come from the
-calibration bench of the clean-clone ``.ci/run`` at commit 617834e, on the
+calibration bench of the clean-clone ``.ci/run`` at commit CIRUN, on the
 model with its parameters from that run's block runs (extracted amplifier,
-other blocks schematic) and the comparator offset pattern. Each start runs
-3.4e7 conversions of a -1 dBFS sine at 19.0 MHz (31129 cycles in 2^16
-conversions), and the SNDR is that of the last 2^16 outputs. The frozen
-figure holds alpha1 at 1/(b1 g) and alpha3 at zero. Settled is the first
-block, of those taken every 2^21 conversions, from which every later block
-lies within 1 dB of the last.
+other blocks schematic) and the comparator offset pattern. Each
+calibrating run takes 3.4e7 conversions of a sine at 19.0 MHz (31129 cycles
+in 2^16 conversions), and the SNDR is that of the last 2^16 outputs. The
+frozen figure holds alpha1 at 1/(b1 g) and alpha3 at zero. Within 1 dB of
+the oracle is the first block, of those taken every 2^21 conversions, from
+which every later block lies within 1 dB of the oracle's SNDR over the same
+block.
 
-.. list-table:: Calibration on the model (CI run at 617834e)
+.. list-table:: Calibration on the model (CI run at CIRUN)
    :header-rows: 1
 
    * - Figure
@@ -489,42 +527,49 @@ lies within 1 dB of the last.
      - slow_cold
      - slow_hot
      - fast_hot
-   * - SNDR from +15% gain error (dB)
+   * - SNDR, -1 dBFS, +15% / -15% start (dB)
      - at least 64
-     - 67.51
-     - 68.11
-     - 66.76
-     - 65.28
-   * - SNDR from -15% gain error (dB)
-     - at least 64
-     - 67.51
-     - 68.16
-     - 66.76
-     - 65.22
+     - 67.76 / 67.75
+     - 68.54 / 68.56
+     - 67.45 / 67.48
+     - 66.25 / 66.24
+   * - SNDR, 0.86 of full scale, +15% start (dB)
+     -
+     - 67.47
+     - 68.22
+     - 66.95
+     - 65.91
+   * - oracle SNDR, -1 dBFS / 0.86 of full scale (dB)
+     -
+     - 67.58 / 67.26
+     - 67.63 / 67.25
+     - 67.10 / 66.78
+     - 65.85 / 65.49
+   * - worst shortfall of the three runs (dB)
+     - at most 1
+     - -0.17
+     - -0.91
+     - -0.17
+     - -0.39
    * - SNDR frozen at the ideal gain (dB)
      - reported
      - 52.15
      - 49.05
      - 50.48
      - 49.83
-   * - settled, +15% / -15% start (millions of conversions)
+   * - within 1 dB of the oracle, +15% / -15% / 0.86 (millions of
+       conversions)
      -
-     - 33.6 / 33.6
-     - 31.5 / 31.5
-     - 18.9 / 18.9
-     - 14.7 / 23.1
-   * - alpha1 at the end, +15% start
+     - 21.0 / 23.1 / 12.6
+     - 10.5 / 10.5 / 10.5
+     - 10.5 / 21.0 / 12.6
+     - 10.5 / 21.0 / 12.6
+   * - alpha1 / alpha3 at the end, +15% start
      -
-     - 0.48897
-     - 0.46173
-     - 0.53603
-     - 0.51685
-   * - alpha3 at the end, +15% start
-     -
-     - 0.01382
-     - 0.01670
-     - 0.02423
-     - 0.02353
+     - 0.48866 / 0.01477
+     - 0.46146 / 0.01753
+     - 0.53580 / 0.02358
+     - 0.51660 / 0.02296
    * - model gain b1 g
      -
      - 2.0465
@@ -538,33 +583,168 @@ lies within 1 dB of the last.
      - 106.0
      - 120.5
 
-Every corner meets the specification's 64 dB from both starts, and
-slow_cold reaches the 68 dB stretch row. fast_hot is lowest, at 65.2 dB,
-because its input-referred noise of 120.5 uV and the output's 12-bit
-quantization together limit the SNDR to 67.1 dB. alpha1 settles at 1/(b1 g) within 0.1%, which restores the gain
-and leaves the full-scale error of g (Section 1). The SNDR of a block
-varies by up to 2 dB from window to window once the loop is locked, from
-the alpha3 integrator's step noise, so the settled figure marks the last
-such dip and not the first time the SNDR reached its final value. The
-convergence at fast_hot, drawn by ``make plots`` from the run folder
-build/signoff/lovresidue/spec/calibration/fast_hot of that CI run, is
-shown below.
+Every corner meets the specification's 64 dB from both starts, and each
+SNDR is above that of the CI run at cbf171f (67.51, 68.11, 66.76 and
+65.22 dB). slow_cold reaches the 68 dB stretch row. Every calibrated run
+ends within 1 dB of the oracle, and alpha3 settles 3 to 7% above the
+oracle's, where a slightly larger cubic correction also takes out part of
+the fifth-order term. The calibration comes within 1 dB of the oracle
+after 1.05e7 to 2.3e7 conversions, against the 1e7 aimed at, because the
+alpha3 estimate needs many windows (Section 7.4).
 
-.. image:: figures/calibration_convergence.png
+7.4 Inputs
+----------
 
-7.4 Long records
+The logic bench runs the model with the logic (tests/cases/logic_model.svh,
+typed-in typical-like parameters with the 40 mV offset pattern and 1.5%
+compression) on the inputs below, each for 2^24 conversions from a +15%
+start. The shortfall is that of the last 2^16 outputs, both fitted to the
+input they came from, so the same figure serves every input. alpha1 must
+end within 0.3% of the oracle's, and alpha3's mean over the last eight
+windows within 20% of the oracle's when the loop locked, or at zero when
+it never did. The figures are from the logic bench of the CI run at CIRUN.
+
+.. list-table:: Input cases (logic bench, CI run at CIRUN)
+   :header-rows: 1
+
+   * - Input
+     - Calibrated / oracle SNDR (dB)
+     - Shortfall (dB)
+     - alpha1 error
+     - alpha3 / oracle's
+   * - sine, 0.10 of full scale
+     - 31.39 / 47.48
+     - 16.09 (miss)
+     - +0.38% (miss)
+     - never locked
+   * - sine, 0.20
+     - 40.12 / 54.06
+     - 13.94 (miss)
+     - +0.43% (miss)
+     - never locked
+   * - sine, 0.2867 (DAC level 2/7 plus 0.3%)
+     - 43.51 / 57.42
+     - 13.91 (miss)
+     - +0.31% (miss)
+     - never locked
+   * - sine, 0.30
+     - 43.97 / 57.80
+     - 13.83 (miss)
+     - +0.31% (miss)
+     - never locked
+   * - sine, 0.50
+     - 44.98 / 61.71
+     - 16.72 (miss)
+     - +0.28%
+     - never locked
+   * - sine, 0.5731 (DAC level 4/7 plus 0.3%)
+     - 62.58 / 63.27
+     - 0.69
+     - +0.03%
+     - 0.96
+   * - sine, 0.70
+     - 65.29 / 64.67
+     - -0.62
+     - -0.06%
+     - 1.09
+   * - sine, 0.71
+     - 65.14 / 64.83
+     - -0.32
+     - -0.02%
+     - 1.10
+   * - sine, 0.80
+     - 66.40 / 66.09
+     - -0.30
+     - -0.01%
+     - 0.99
+   * - sine, 0.86 (DAC level 6/7 plus 0.3%)
+     - 62.70 / 66.89
+     - 4.19 (miss)
+     - +0.06%
+     - 0.82
+   * - sine, 0.90
+     - 63.97 / 67.26
+     - 3.29 (miss)
+     - +0.02%
+     - 0.89
+   * - sine, 0.99
+     - 67.96 / 68.09
+     - 0.13
+     - +0.07%
+     - 0.93
+   * - sine, -1 dBFS at 39.7 kHz
+     - 66.70 / 67.21
+     - 0.51
+     - -0.07%
+     - 1.31 (miss)
+   * - two tones, 17.1 and 19.0 MHz, -7 dBFS each
+     - 64.52 / 64.00
+     - -0.52
+     - -0.00%
+     - 1.04
+   * - 64 tones of random phase, 0.6 to 19.5 MHz, -12 dBFS rms
+     - 53.10 / 53.09
+     - -0.01
+     - +0.06%
+     - 1.03
+
+No input limit-cycles, and every input that fills the gain probes moves
+alpha1 toward the oracle's. Below 0.51 of full scale the offset pattern
+leaves no segment with its cubic windows inside it that the input crosses
+whole, so alpha3 stays at zero and these inputs fall 14 to 17 dB short.
+alpha1 then settles on the best line without the cubic, 0.3 to 0.45% above
+the oracle's. Above 0.51 the estimate of alpha3 scatters by about 11% of
+its value (sigma) after 2^24 conversions, because with the offset pattern
+each window's cubic signs carry the PN bits of the conversions between
+every moved threshold and its window. Runs of the same input with other
+noise draws fall more than 1 dB short in about three of ten
+(doc/attempts/shortfall.rst), and 0.86 and 0.90 of full scale do so in this
+run. The misses are listed in tests/cases/logic_misses.txt and
+signoff/pending. The bench's other cases (DC at 0.12, 0 and 2/7 of full
+scale after lock, idle, small and DC inputs from reset, overrange, freeze,
+PN force, latencies of 0, 3 and 5 and a reset in mid-run) all pass.
+
+7.5 SNDR against level
+----------------------
+
+``make levels`` runs the calibration bench's block runs at typical and then
+the model with the logic at each level from -40 to 0 dBFS, in 1 dB steps
+to -4 dBFS and 0.25 dB steps above, and at each DAC level plus 0.3%, each
+for 3.4e7 conversions from a +15% start, beside a frozen run. The result,
+from the run at commit LEVELSRUN in build/levels, is drawn below.
+
+.. image:: figures/calibration_levels.png
+
+Below -26 dBFS the input never fills the gain probes, so alpha1 keeps its
++15% start and the calibrated output lies below even the frozen one, as
+the logic must leave an input that it cannot measure. At -26 and -25 dBFS
+the sine stays inside the middle segment, alpha1 converges and the output
+comes within 0.7 dB of the oracle. From -24 to -6 dBFS alpha1 converges to
+within 0.2 to 1.2% of the oracle's, on the best line without the cubic, but
+under the offset pattern no segment with
+its cubic windows inside it is crossed whole, so alpha3 stays at zero and
+the output lies 10 to 16 dB below the oracle and 1.4 to 5 dB above the
+frozen output. From -5 dBFS up the loop locks and ends within -0.2 to
+4.6 dB of the oracle. The shortfall is largest from -3.75 to -2 dBFS, where
+alpha3 ended 0.82 to 0.93 of the oracle's in this run and the cubic error
+weighs most against a smaller signal (Section 7.4 gives its scatter). At
+0 dBFS the output saturates for all three.
+
+7.6 Long records
 ----------------
 
 Records too long for CI run on the model through ``make records``
 (studies/records.toml), which makes the calibration bench's block runs at
 one corner and then runs the model with the logic past 3.4e7 calibrating
 conversions from a +15% start. Its figures at fast_hot, from a run at
-commit 1792591 in the folder build/records, are listed below. The spectrum
-holds 2^20 outputs of a -1 dBFS sine with 498061 cycles (18.999 MHz), and
-the code density takes a ramp from -1.02 to +1.02 over 2^22 conversions,
-about 1000 a code. The end codes are left out of the density.
+commit 1792591 with the earlier logic (fixed steps), in the folder
+build/records, are listed below. They have not been run again with the
+present logic. The spectrum holds 2^20 outputs of a -1 dBFS sine with
+498061 cycles (18.999 MHz), and the code density takes a ramp from -1.02
+to +1.02 over 2^22 conversions, about 1000 a code. The end codes are left
+out of the density.
 
-.. list-table:: Long records on the model, fast_hot (make records)
+.. list-table:: Long records on the model, fast_hot (make records, earlier logic)
    :header-rows: 1
 
    * - Figure
@@ -582,8 +762,7 @@ about 1000 a code. The end codes are left out of the density.
 
 The frozen spectrum shows the odd harmonics of the amplifier's cubic
 folded about the sampling rate, and calibration takes them down to the
-noise floor. alpha1 changed 4 times during the ramp's 16 windows, and the
-record does not say which probes filled those windows. The spectra and the code density, drawn by ``make plots``
+noise floor. The spectra and the code density, drawn by ``make plots``
 from the same run folder, are shown below.
 
 .. image:: figures/calibration_spectra.png
@@ -891,7 +1070,8 @@ below.
      - Form
    * - stage
      - 20-conversion full-scale ramp of the whole stage with a seeded PN
-       sequence, every corner
+       sequence, and the largest voltage between two terminals of any
+       sampler device over the whole record, every corner
    * - sine
      - 32 conversions of a -1 dBFS sine at 18.75 MHz (15 cycles), typical
        corner
@@ -912,9 +1092,6 @@ below.
    * - transfer
      - sampler, DAC, amplifier and next stage over 14 conversions, one for
        each code and PN pair, every corner
-   * - stress
-     - three conversions of the whole stage at x = +1 then -1, the largest
-       voltage between two terminals of any sampler device, every corner
    * - amp (signoff/resamp.toml)
      - the extracted amplifier alone, fed from seven 300 fF units per side
        through the DAC's own drivers, slow corners
@@ -922,12 +1099,14 @@ below.
      - the model's block runs at the corner (transfer over 10 conversions,
        sub-ADC search to 4 mV, noise), then the model with lovresidue_cal in
        Verilator for 3.4e7 conversions of a -1 dBFS, 19.0 MHz sine from
-       +15% and from -15% gain error, and 2^17 conversions with the
-       coefficients frozen at the ideal gain; every corner
+       +15% and from -15% gain error and of a sine at 0.86 of full scale
+       from +15%, each beside the oracle's output, and 2^17 conversions
+       with the coefficients frozen at the ideal gain; every corner
    * - logic_bench
      - lovresidue_cal around the model with typed-in typical-like
-       parameters (tests/cases/logic_model.svh), twelve cases with known
-       answers, in Verilator; no corner
+       parameters (tests/cases/logic_model.svh), 29 cases with known
+       answers, 15 of them inputs judged against the oracle (Section 7.4),
+       in Verilator; no corner
    * - logic_reset
      - lovresidue_cal in Icarus, every output bit checked for X or Z after
        reset and after a reset in mid-run; no corner
@@ -960,14 +1139,21 @@ at 617834e are listed below.
        both starts)
    * - alpha1 stepped with the gain error instead of against it
      - logic_bench
-     - 26 failed checks
+     - FAULTSIGN failed checks in the first run of cases (alpha1 at its
+       limit of 2.0)
+   * - fixed alpha1 and alpha3 steps in place of the normalized ones
+     - logic_bench
+     - FAULTSTEP failed checks in the first run of cases (alpha1 8.8% low
+       at 0.86 of full scale)
 
 The runs outside CI are ``make lengths`` (the shortened benches against
 their longer forms, README Section 4), ``make crossed`` (Section 10),
-``make mismatch`` (Section 9) and ``make records`` (Section 7.4). The
-crossed corners and the mismatch samples were run on the transistor
-benches only, not through the model and the logic. No bench runs the
-calibration at an input other than a -1 dBFS sine at 19.0 MHz, apart from
-the logic bench's DC, small, idle and overrange cases, and none estimates
-the logic's power. The logic's gate-level netlist after the flow was not
+``make mismatch`` (Section 9), ``make records`` (Section 7.6), ``make
+levels`` (Section 7.5), ``make loopgain`` (Section 7.1) and ``make stress``
+(the four-conversion stress bench beside the stage ramp). The crossed
+corners and the mismatch samples were run on the transistor benches only,
+not through the model and the logic. The calibration's other inputs run on
+the logic bench's typed-in model and, in ``make levels``, on the typical
+corner's model, not at the other corners. No bench estimates the logic's
+power, and the logic's gate-level netlist after the flow was not
 simulated.

@@ -322,3 +322,180 @@ they are listed with the plan's findings.
      - minor
      - Both ladders load the references in the transfer deck.
      - model_agreement (stage bench)
+   * - M4
+     - The gain signs were summed against fixed levels of a 12-bit code, so
+       the mean sign was a staircase in alpha1 and alpha3 with steps of
+       about 0.17% and 9%, and alpha3 settled 8% below the oracle's.
+     - serious
+     - A dither uniform over two backend codes on every comparison, from an
+       LFSR of its own.
+     - logic_bench input cases (alpha3 within 20%); doc/attempts/shortfall.rst
+   * - M5
+     - With both loops geared down after eight locked windows, alpha1 0.15%
+       high and alpha3 35% low held each other for the rest of the run.
+     - serious
+     - The first gear after 16 locked windows, alpha1 one gear at most.
+     - logic_bench input cases; doc/attempts/shortfall.rst
+   * - M6
+     - The gain probes, Delta/8 to Delta/4 from the comparison levels,
+       misjudged the density at the levels by up to three times, so a
+       normalized step still left loop gains of 0.15 to 0.94 over the
+       input cases.
+     - minor
+     - The step is scaled by the count within Delta/64 of the levels.
+     - make loopgain (Section 5)
+
+5. Review of the landed stage over its operating space
+======================================================
+
+The landed stage was run beyond its four corners and its one -1 dBFS
+calibration input, and a fresh reading of the plan's new sections followed.
+The cases below name the test or run that covers each one. The cases that
+belong to the stage's operating range (U3 to U7, W6 to W8) and to the drawn
+sub-ADC and DAC (W5) are not built yet and say so.
+
+.. list-table:: Operating-space cases
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Sines of 0.85 to 0.87 and of 0.3 of full scale never locked and
+       gave 18 to 36 dB, because a fixed step makes the loop gain per
+       window the residue density at the comparison levels, above 2 for a
+       sine that peaks on a DAC level.
+     - serious
+     - Each step is the window's summed signs shifted down by the power of
+       two at or above its own count near the levels (alpha1) or in the
+       counted cubic windows (alpha3), then by 2^-6 and 2^-2, with a
+       further power of two once locked and on each doubling of the
+       locked windows from 16.
+     - logic_bench cases level_0p2867, level_0p5731, level_0p86 (alpha1
+       within 0.3%); calibration (level_086); fault fixed_step; make
+       loopgain
+   * - U2
+     - Locked at 0.5 and 0.7 of full scale, alpha3 settled 15 to 25% low,
+       because an INE pair compared windows that the input filled
+       unequally.
+     - serious
+     - A segment's pair counts only when the codes on both sides of it
+       occur in the window (at least 1024 times).
+     - logic_bench cases level_0p70, level_0p71 (alpha3 within 20%,
+       shortfall); level_0p50 never locks and is a listed miss
+   * - U3
+     - Stage gain outside +/-10% at crossings of supply, temperature and
+       passives.
+     - serious
+     - Not built yet (bias that follows rppd alone).
+     - not covered yet; signoff/pending
+   * - U4
+     - 62.9 dB calibrated at ff, 1.08 V, 85 C, fast passives.
+     - serious
+     - Not built yet (headroom worked at that condition).
+     - not covered yet; signoff/pending
+   * - U5
+     - Bias current sigma 9% over mismatch.
+     - minor
+     - Not built yet.
+     - not covered yet; signoff/pending
+   * - U6
+     - Comparators 3 and 4 unsettled at slow_cold.
+     - serious
+     - Not built yet (nominal comparator rows).
+     - not covered yet; signoff/pending
+   * - U7
+     - CI at 95% of its CPU budget.
+     - serious
+     - The sampler's terminal ratio is read from the stage ramp, so the
+       stress bench's four runs leave CI. The ladder fault's move to the
+       nominal comparator rows waits for those rows.
+     - README Section 4 (measured CI time)
+   * - W1
+     - The CPU budget did not add up.
+     - serious
+     - As U7; the rest waits for the range configuration.
+     - README Section 4
+   * - W2
+     - Both windows reached is not enough (0.7 of full scale fills them
+       3.8 to 1).
+     - serious
+     - Both neighbouring codes must occur, as U2.
+     - logic_bench cases level_0p70, level_0p71
+   * - W3
+     - A DC input on a DAC level could lock with no pair counted.
+     - serious
+     - alpha3 moves and lock is declared only from a window whose gain
+       probes are full and whose counted segments' cubic windows hold 1024
+       conversions or more.
+     - logic_bench cases dc_zero and dc_level (after lock), idle_input,
+       small_input, dc_start
+   * - W4
+     - A 1% bound on alpha3 cannot be met by a correct estimator.
+     - minor
+     - alpha3 is judged by the shortfall, with a bound of 20% on its mean
+       over the last eight windows of a case.
+     - logic_bench input cases (alpha3 check)
+   * - W5
+     - A fixed 1 mV input measures a drawn comparator's offset.
+     - minor
+     - Not built yet (the comparator is not drawn).
+     - not covered yet
+   * - W6
+     - The yield run left out the worst-compression condition.
+     - minor
+     - Not built yet.
+     - not covered yet
+   * - W7
+     - Settling step at the range budget's worst output.
+     - minor
+     - Not built yet.
+     - not covered yet
+   * - W8
+     - The headroom table's condition was not named.
+     - minor
+     - Not built yet in the datasheet.
+     - not covered yet
+
+The loop gain per window, the fraction of a small coefficient error that
+one accepted window removes, is given below for the logic bench's model. It
+is computed by ``make loopgain`` (lovresidue/loop_gain.py) from the mean
+signs over the PN bit of a dense sample of each input, at the oracle's
+coefficients, before lock.
+
+.. list-table:: Loop gain per window (make loopgain)
+   :header-rows: 1
+
+   * - Input
+     - alpha1, fixed 2^-18 step
+     - alpha1, normalized
+     - alpha3, normalized
+   * - uniform over full scale
+     - 0.98
+     - 0.49
+     - 0.52
+   * - -1 dBFS test sine
+     - 1.18
+     - 0.30
+     - 0.41
+   * - 0.2867 of full scale (DAC level 2/7 plus 0.3%)
+     - 4.98
+     - 0.31
+     - no counted segment
+   * - 0.5731 of full scale (DAC level 4/7 plus 0.3%)
+     - 2.89
+     - 0.36
+     - 0.29
+   * - 0.8600 of full scale (DAC level 6/7 plus 0.3%)
+     - 2.55
+     - 0.32
+     - 0.41
+
+A loop gain above 2 limit-cycles, as the fixed step did at every DAC level.
+The normalized steps keep the alpha1 loop gain between 0.30 and 0.49 and
+the alpha3 loop gain between 0.29 and 0.52. The uniform input's alpha3 gain
+sits just above 1/2 because its cubic-window count lies just under a power
+of two.

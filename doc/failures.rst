@@ -340,3 +340,39 @@ schematic block runs at the corner named.
    bracket cut to Q.15 and D_o^2 taken from the ten top bits of D_o, so its
    three multipliers are 10 x 10, 14 x 11 and 14 x 12 bits. The logic maps
    to 5317 cells, and the logic bench gives the same answers.
+
+7.4 Limit cycle at sines that peak on a DAC level
+   A window moved alpha1 by its summed gain signs times a fixed 2^-18, so
+   the loop gain per window was the residue density at the comparison
+   levels over a uniform one. A sine whose peak dwells on a DAC level (2/7,
+   4/7 or 6/7 of full scale) piles its residues on a level, the loop gain
+   reached 2.5 to 5.0, and alpha1 swung by 12% from window to window
+   without locking (18 to 36 dB). The summed signs are now shifted down by
+   the power of two at or above the window's own count within Delta/64 of
+   the levels, which keeps the loop gain between 0.30 and 0.49 for every
+   input (make loopgain). The planted fault fixed_step restores the fixed
+   step.
+
+7.5 Mean signs in steps of one backend code
+   The residue comes from a 12-bit code, so each comparison level lies
+   between two fixed codes, and the mean gain and cubic signs stayed
+   unchanged while alpha1 moved by up to 0.17% or alpha3 by up to 9%.
+   alpha3 settled 8% below the oracle's on average and alpha1 up to 0.1%
+   off. A dither uniform over two codes, from its own LFSR, now goes on
+   every comparison.
+
+7.6 Both loops geared down on a joint error
+   With the steps a power of two smaller at every doubling of the locked
+   windows from 8, a run could lock with alpha1 0.7% off. alpha1 and alpha3
+   then held each other, alpha1 0.15% high and alpha3 35% low, for the rest
+   of the run, because each loop's target moves with the other's error.
+   The first gear now comes after 16 locked windows, and alpha1 takes one
+   gear only.
+
+7.7 Logic twice as large
+   The per-segment sums (a cubic sum, a window count and a code count for
+   each sub-ADC code) and the normalizing shifters took the logic from
+   5595 to 11175 cells and its setup slack from 15.1 to 8.6 ns. The
+   shifters now work on the sum at 2^-12 of the step's width, which gave
+   10837 cells and 9.6 ns. The per-segment sums are the cost of U2's rule
+   and stay.

@@ -160,13 +160,18 @@ def next_stage_phases(high_times):
     return track_points(high_times, HOLD_LEAD - 0.2e-9), track_points(high_times, HOLD_LEAD)
 
 
-def control(table):
-    saved = " ".join(f"v({name})" for name in SAVED) + " " + " ".join(f"i({name})" for name in CURRENTS)
-    lets = "\n".join(f"let {name.split('.')[-1]} = v({name})" for name in SAVED if "." in name)
-    columns = " ".join(name.split(".")[-1] for name in SAVED) + " " + " ".join(f"i({name})" for name in CURRENTS)
+def control(table, saved=SAVED, currents=CURRENTS, named=None):
+    """Save, run and write the table, with named columns for further nodes."""
+    named = named or {}
+    vectors = [f"v({name})" for name in saved] + [f"i({name})" for name in currents]
+    vectors += [f"v({node})" for node in named.values() if node not in saved]
+    lets = [f"let {name.split('.')[-1]} = v({name})" for name in saved if "." in name]
+    lets += [f"let {name} = v({node})" for name, node in named.items()]
+    columns = [name.split(".")[-1] for name in saved] + [f"i({name})" for name in currents] + list(named)
+    vectors, lets, columns = " ".join(vectors), "\n".join(lets), " ".join(columns)
     return f"""
 .control
-save {saved}
+save {vectors}
 run
 {lets}
 set wr_singlescale

@@ -21,6 +21,11 @@ SINE_BIN = 31129
 START_ERRORS = (0.15, -0.15)
 LATENCY = 3
 
+# -1 dBFS for the start cases, and the DAC level 6/7 plus 0.3%, where the
+# sine's peak dwells at a comparison point
+AMPLITUDE = 0.8912509381337456
+LEVEL_CASES = {"level_086": 0.8600}
+
 # the frozen run needs only its last record after reset
 FROZEN_CONVERSIONS = 2 * RECORD
 
@@ -63,12 +68,13 @@ def build(folder, record_log2=16, signal_bin=SINE_BIN):
     return binary
 
 
-def run_binary(binary, folder, conversions, alpha1, freeze, checkpoint=CHECKPOINT, ramp=False):
+def run_binary(binary, folder, conversions, alpha1, freeze, checkpoint=CHECKPOINT, ramp=False, amplitude=AMPLITUDE):
     """One run of the Verilator binary in folder; a failed run stops the bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     arguments = [str(binary), f"+conversions={conversions}", f"+checkpoint={checkpoint}",
-                 f"+alpha1_init={alpha_code(alpha1)}", f"+freeze={int(freeze)}", f"+ramp={int(ramp)}"]
+                 f"+alpha1_init={alpha_code(alpha1)}", f"+freeze={int(freeze)}", f"+ramp={int(ramp)}",
+                 f"+amplitude={amplitude:.17g}"]
     done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(" ".join(arguments) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
@@ -76,18 +82,28 @@ def run_binary(binary, folder, conversions, alpha1, freeze, checkpoint=CHECKPOIN
     return folder
 
 
-def simulate(binary, folder, conversions, alpha1, freeze):
-    return read_run(run_binary(binary, folder, conversions, alpha1, freeze), conversions)
+def simulate(binary, folder, conversions, alpha1, freeze, amplitude=AMPLITUDE):
+    folder = run_binary(binary, folder, conversions, alpha1, freeze, amplitude=amplitude)
+    return read_run(folder, conversions)
 
 
 def read_run(folder, conversions):
     """SNDR of each recorded block, with its first conversion, and the coefficients' trace."""
     folder = Path(folder)
     starts = block_starts(conversions)
-    codes = read_codes(folder / "blocks.txt", len(starts) * RECORD)
-    sndrs = [measure.coherent_sndr_db(block, SINE_BIN) for block in codes.reshape(len(starts), RECORD)]
+    sndrs = block_sndrs(folder / "blocks.txt", len(starts))
     trace = read_trace(folder / "trace.txt")
     return starts, sndrs, trace
+
+
+def read_oracle(folder, conversions):
+    """SNDR of the oracle's output in each recorded block of a run."""
+    return block_sndrs(Path(folder) / "oracle.txt", len(block_starts(conversions)))
+
+
+def block_sndrs(path, count):
+    codes = read_codes(path, count * RECORD)
+    return [measure.coherent_sndr_db(block, SINE_BIN) for block in codes.reshape(count, RECORD)]
 
 
 def read_codes(path, count):
@@ -134,22 +150,35 @@ def main():
 
     ideal = 1 / parameters.gain
     runs = {f"start_{'up' if error > 0 else 'down'}": (CONVERSIONS, (1 + error) * ideal, False) for error in START_ERRORS}
+    runs.update({name: (CONVERSIONS, (1 + START_ERRORS[0]) * ideal, False, amplitude)
+                 for name, amplitude in LEVEL_CASES.items()})
     runs["frozen"] = (FROZEN_CONVERSIONS, ideal, True)
     results = {name: simulate(binary, folder / name, *settings) for name, settings in runs.items()}
+    oracles = {name: read_oracle(folder / name, CONVERSIONS) for name in ("start_up", "start_down", *LEVEL_CASES)}
 
     print(f"model_gain = {parameters.gain:.6g}")
     print(f"model_noise_uvrms = {found['noise']:.6g}")
     for k, offset in enumerate(found["subadc"], 1):
         print(f"model_offset{k}_mv = {offset:.6g}")
-    for name in ("start_up", "start_down"):
+
+    # Blocks start every 2^21 conversions, so the conversions taken to come
+    # within 1 dB of the oracle are known to that resolution.
+    shortfalls = {}
+    for name, oracle in oracles.items():
         starts, sndrs, trace = results[name]
-        print(f"sndr_db = {sndrs[-1]:.6g}")
+        shortfalls[name] = oracle[-1] - sndrs[-1]
+        if name not in LEVEL_CASES:
+            print(f"sndr_db = {sndrs[-1]:.6g}")
         print(f"{name}_sndr_db = {sndrs[-1]:.6g}")
         print(f"{name}_settled_conversions = {measure.settled_at(starts, sndrs):.6g}")
         print(f"{name}_alpha1 = {trace[-1, 1]:.8g}")
         print(f"{name}_alpha3 = {trace[-1, 2]:.8g}")
         print(f"{name}_locked = {trace[-1, 3]:.0f}")
+        print(f"{name}_oracle_sndr_db = {oracle[-1]:.6g}")
+        print(f"{name}_shortfall_db = {shortfalls[name]:.6g}")
+        print(f"{name}_oracle_conversions = {measure.within_oracle_at(starts, sndrs, oracle):.6g}")
     print(f"sndr_uncal_db = {results['frozen'][1][-1]:.6g}")
+    print(f"shortfall_db = {measure.worst_case(shortfalls)[1]:.6g}")
     return 0
 
 

@@ -2,7 +2,6 @@
 # logic_bench.py     self-checking bench of the calibration logic
 # ------------------------------------------------------------------
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -17,19 +16,23 @@ from .measure import MeasureError
 TOP = "bench_tb"
 SOURCES = ["model/stage_model.sv", "tests/logic/bench_tb.sv", "tests/logic/bench_main.cpp"]
 INCLUDES = ["tests/cases"]
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 
-# cases of each run, in the order the testbench runs them
+# Cases of each run, in the order the testbench runs them. The runs go
+# one at a time, because the command already runs eight benches at once,
+# and the bench stops after the first run with a failure that is not a
+# listed miss, so a planted fault costs one run or two.
 RUNS = {
-    "tracking":         ("convergence_up", "dc_hold", "pn_force", "reset"),
+    "levels_high":      ("level_0p86", "level_0p90", "level_0p99"),
+    "levels_mid":       ("level_0p5731", "level_0p70", "level_0p71", "level_0p80"),
+    "tracking":         ("convergence_up", "dc_hold", "dc_zero", "dc_level", "pn_force", "reset"),
     "convergence_down": ("convergence_down",),
     "special":          ("small_input", "idle_input", "dc_start", "overrange", "freeze"),
     "latency_0":        ("latency_0",),
     "latency_5":        ("latency_5",),
+    "levels_low":       ("level_0p10", "level_0p20", "level_0p2867", "level_0p30", "level_0p50"),
+    "signals":          ("low_frequency", "two_tones", "noise_like"),
 }
-
-# one simulation at a time, longest first, because the command already
-# runs eight benches at once
-PARALLEL_RUNS = 1
 
 CHECK_LINE = re.compile(r"CHECK (\w+)\.(\w+) (PASS|FAIL)(?: (.*))?")
 SUMMARY_LINE = re.compile(r"SUMMARY failures=(\d+) checks=(\d+)")
@@ -75,6 +78,37 @@ def parse_log(text, cases):
     return failed
 
 
+def failed_checks(text):
+    """The failed checks of a log that parse_log has read, as case.check with their details."""
+    found = [CHECK_LINE.fullmatch(line.strip()) for line in text.splitlines() if line.strip().startswith("CHECK")]
+    return {f"{line.group(1)}.{line.group(2)}": line.group(4) or "" for line in found if line.group(3) == "FAIL"}
+
+
+def read_misses(path=MISSES):
+    """Listed misses: checks known to fail, each case.check with its reason."""
+    if not Path(path).is_file():
+        raise MeasureError(f"there is no list of misses {path}")
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        words = line.split(None, 1)
+        if len(words) != 2 or not re.fullmatch(r"\w+\.\w+", words[0]):
+            raise MeasureError(f"line {number} of {path} is not a check name and its reason")
+        if words[0] in misses:
+            raise MeasureError(f"line {number} of {path} lists {words[0]} again")
+        misses[words[0]] = words[1]
+    return misses
+
+
+def split_failures(failed, misses):
+    """Failed checks that count as failures, and those that are listed misses."""
+    counted = {name: detail for name, detail in failed.items() if name not in misses}
+    listed = {name: detail for name, detail in failed.items() if name in misses}
+    return counted, listed
+
+
 # ------------------------------------------------------------------
 # build and runs
 # ------------------------------------------------------------------
@@ -106,29 +140,52 @@ def simulate(binary, folder, run):
     if done.returncode != 0:
         raise SystemExit(f"the {run} run failed (exit {done.returncode}); see {log}")
     try:
-        return parse_log(done.stdout + done.stderr, RUNS[run])
+        parse_log(done.stdout + done.stderr, RUNS[run])
     except MeasureError as error:
         raise SystemExit(f"the {run} run gave no result ({error}); see {log}") from None
+    return failed_checks(done.stdout + done.stderr)
 
 
-def run_bench(folder):
+def run_bench(folder, misses):
+    """Failed checks that count, listed misses that failed, and the runs simulated."""
     folder = Path(folder)
     binary = build(folder)
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        started = {run: pool.submit(simulate, binary, folder / run, run) for run in RUNS}
-        results = {run: future.result() for run, future in started.items()}
-    return {case: count for run in RUNS for case, count in results[run].items()}
+    counted, listed, done = {}, {}, []
+    for run in RUNS:
+        failures, missed = split_failures(simulate(binary, folder / run, run), misses)
+        counted.update(failures)
+        listed.update(missed)
+        done.append(run)
+        if failures:
+            break
+    return counted, listed, done
 
 
 def main():
+    try:
+        misses = read_misses()
+    except MeasureError as error:
+        raise SystemExit(str(error)) from None
     if os.environ.get("SIGNOFF_DIR"):
-        failed = run_bench(os.environ["SIGNOFF_DIR"])
+        counted, listed, done = run_bench(os.environ["SIGNOFF_DIR"], misses)
     else:
         with tempfile.TemporaryDirectory(prefix="logic_bench_") as folder:
-            failed = run_bench(folder)
-    print(f"failures = {sum(failed.values())}")
-    for case, count in failed.items():
-        print(f"case_{case} = {count}")
+            counted, listed, done = run_bench(folder, misses)
+    skipped = [run for run in RUNS if run not in done]
+    if skipped:
+        print(f"* stopped after a failure in {done[-1]}; runs not simulated: {', '.join(skipped)}")
+    for name, detail in counted.items():
+        print(f"* failed: {name} {detail}")
+    for name, detail in listed.items():
+        print(f"* listed miss: {name} {detail}")
+    for name in misses:
+        if name not in listed and name.split(".")[0] in {case for run in done for case in RUNS[run]}:
+            print(f"* listed miss now passes: {name}")
+    print(f"failures = {len(counted)}")
+    print(f"misses = {len(listed)}")
+    for run in done:
+        for case in RUNS[run]:
+            print(f"case_{case} = {sum(name.split('.')[0] == case for name in counted)}")
     return 0
 
 

@@ -18,7 +18,10 @@ class MeasureError(ValueError):
 
 
 def _vectors(*arrays, least=2):
-    found = [np.asarray(array, dtype=float) for array in arrays]
+    try:
+        found = [np.asarray(array, dtype=float) for array in arrays]
+    except (TypeError, ValueError):
+        raise MeasureError("an input holds a value that is not a number") from None
     if any(array.ndim != 1 for array in found) or len({array.size for array in found}) != 1:
         raise MeasureError("the inputs must be one-dimensional and of one length")
     if found[0].size < least:
@@ -186,6 +189,33 @@ def settled_at(starts, sndrs, tolerance_db=1.0):
         raise MeasureError("the block starts must rise")
     outside = np.flatnonzero(np.abs(sndrs - sndrs[-1]) > tolerance_db)
     return float(starts[0] if outside.size == 0 else starts[outside[-1] + 1])
+
+
+def within_oracle_at(starts, sndrs, oracle_sndrs, tolerance_db=1.0):
+    """First block start from which every block lies within tolerance_db of its own oracle block.
+
+    A run whose last block is still outside never came within, and gives
+    infinity.
+    """
+    starts, sndrs, oracle_sndrs = _vectors(starts, sndrs, oracle_sndrs, least=1)
+    if np.any(np.diff(starts) <= 0):
+        raise MeasureError("the block starts must rise")
+    outside = np.flatnonzero(np.abs(sndrs - oracle_sndrs) > tolerance_db)
+    if outside.size == 0:
+        return float(starts[0])
+    if outside[-1] == starts.size - 1:
+        return float("inf")
+    return float(starts[outside[-1] + 1])
+
+
+def worst_case(figures):
+    """Name and value of the largest of named figures."""
+    if not figures:
+        raise MeasureError("there is no figure to take the worst of")
+    names = list(figures)
+    (values,) = _vectors([figures[name] for name in names], least=1)
+    worst = int(np.argmax(values))
+    return names[worst], float(values[worst])
 
 
 def code_density(codes, low=-2048, high=2047):

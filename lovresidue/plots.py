@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benchgen, calibration_bench, conversions, measure, records_bench
+from . import benchgen, calibration_bench, conversions, levels_bench, measure, records_bench
 from .waveform import read_table
 
 FIGURES = Path(__file__).resolve().parent.parent / "doc" / "figures"
@@ -50,6 +50,9 @@ def convergence(run, title, out):
         gain.plot(trace[:, 0] / 1e6, trace[:, 1], linewidth=0.8, label=label)
         cubic.plot(trace[:, 0] / 1e6, trace[:, 2], linewidth=0.8, label=label)
         sndr.plot(np.array(starts) / 1e6, sndrs, "o-", markersize=3, linewidth=0.8, label=label)
+    oracle = calibration_bench.read_oracle(Path(run) / "start_up", calibration_bench.CONVERSIONS)
+    sndr.plot(np.array(starts) / 1e6, oracle, "--", color="grey", linewidth=0.8, label="oracle")
+    sndr.legend(fontsize=8)
     gain.set_ylabel("alpha1")
     gain.legend(fontsize=8)
     gain.set_title(title, fontsize=9)
@@ -100,10 +103,31 @@ def linearity(run, title, out):
     figure.savefig(out, dpi=90)
 
 
+def levels(run, title, out):
+    """Calibrated, oracle and frozen SNDR against input level."""
+    plt = _pyplot()
+    table = levels_bench.read_table(Path(run) / levels_bench.TABLE)
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    curves = (("oracle_sndr_db", "oracle correction"), ("sndr_db", "calibrated from +15%"),
+              ("frozen_sndr_db", "frozen at the ideal gain"))
+    for column, label in curves:
+        axis.plot(table["level_dbfs"], table[column], "o-", markersize=2.5, linewidth=0.8, label=label)
+    for amplitude in levels_bench.DAC_LEVELS:
+        axis.axvline(20 * np.log10(amplitude), color="grey", linewidth=0.5, linestyle=":")
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR of 2^16 (dB)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main(argv):
     usage = ("usage: python3 -m lovresidue.plots transfer STAGE_TABLE VDD TITLE\n"
              "       python3 -m lovresidue.plots calibration RUN_FOLDER TITLE\n"
-             "       python3 -m lovresidue.plots records RUN_FOLDER TITLE")
+             "       python3 -m lovresidue.plots records RUN_FOLDER TITLE\n"
+             "       python3 -m lovresidue.plots levels RUN_FOLDER TITLE")
     FIGURES.mkdir(parents=True, exist_ok=True)
     if len(argv) == 5 and argv[1] == "transfer":
         transfer(argv[2], float(argv[3]), argv[4], FIGURES / "stage_transfer.png")
@@ -112,6 +136,8 @@ def main(argv):
     elif len(argv) == 4 and argv[1] == "records":
         spectra(argv[2], argv[3], FIGURES / "calibration_spectra.png")
         linearity(argv[2], argv[3], FIGURES / "calibrated_linearity.png")
+    elif len(argv) == 4 and argv[1] == "levels":
+        levels(argv[2], argv[3], FIGURES / "calibration_levels.png")
     else:
         print(usage, file=sys.stderr)
         return 2

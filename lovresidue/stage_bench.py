@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benchgen, conversions, measure, model
+from . import benchgen, conversions, measure, model, terminals
 from .ngspice import simulate_deck
 
 # 20 conversions reach 89% of full residue on both sides with the seeded
@@ -16,7 +16,7 @@ RAMP_START = -1.0
 RAMP_STOP = 1.0
 
 
-def ramp_deck(header, netlist, count):
+def ramp_deck(header, netlist, count, named=None):
     total = benchgen.WARMUP + count
     high = benchgen.regular_clock(total)
     rises = [rise for rise, _ in high]
@@ -34,7 +34,7 @@ def ramp_deck(header, netlist, count):
             + benchgen.includes(relative=False)
             + benchgen.circuit(benchgen.input_sources(positive, negative), benchgen.clock_points(high), pn,
                                *benchgen.next_stage_phases(high), stop)
-            + benchgen.control("stage.txt")
+            + benchgen.control("stage.txt", named=named)
             + ".end\n")
 
 
@@ -72,13 +72,19 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    devices = terminals.sampler_terminals()
 
-    table = simulate_deck(ramp_deck(header, netlist, count), folder, "stage")
+    table = simulate_deck(ramp_deck(header, netlist, count, terminals.saved_columns(devices)), folder, "stage")
     parameters, _ = model.block_runs(folder / "model", header, netlist, with_thresholds=False)
 
     found = conversions.conversions(table, vdd, skip=benchgen.WARMUP)
     results = figures(table, vdd, found)
     results.update(model_figures(folder / "model", parameters, found))
+
+    # sampler stress over the whole record, warm-up included
+    comment, stress = terminals.terminal_figures(table, devices, vdd)
+    results.update(stress)
+    print(comment)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -12,10 +12,11 @@ module calibration_tb #(
 
     `include "stage_params.svh"
 
-    // -1 dBFS, SINE_BIN cycles in a record (31129 in 2^16 is 19.0 MHz at 40 MS/s)
-    localparam real AMPLITUDE    = 0.8912509381337456;
-    localparam real PHASE        = 0.3;
-    localparam int  RESET_CYCLES = 8;
+    // SINE_BIN cycles in a record (31129 in 2^16 is 19.0 MHz at 40 MS/s),
+    // -1 dBFS unless +amplitude is given
+    localparam real DEFAULT_AMPLITUDE = 0.8912509381337456;
+    localparam real PHASE             = 0.3;
+    localparam int  RESET_CYCLES      = 8;
 
     // the optional ramp spans a little more than full scale, so both end codes fill
     localparam real RAMP_SPAN = 1.02;
@@ -31,8 +32,10 @@ module calibration_tb #(
     int          freeze;
     int          start;
     int          ramp;
+    real         amplitude;
     logic [23:0] alpha1_start;
     integer      blocks;
+    integer      oracles;
     integer      trace;
 
     initial begin
@@ -41,11 +44,16 @@ module calibration_tb #(
             $fatal(1, "FATAL: +conversions, +checkpoint, +alpha1_init and +freeze are all needed");
         if (!$value$plusargs("ramp=%d", ramp))
             ramp = 0;
+        if (!$value$plusargs("amplitude=%f", amplitude))
+            amplitude = DEFAULT_AMPLITUDE;
+        if (!(amplitude > 0.0 && amplitude <= 1.0))
+            $fatal(1, "FATAL: +amplitude=%f is not within full scale", amplitude);
         alpha1_start = start[23:0];
-        blocks = $fopen("blocks.txt", "w");
-        trace  = $fopen("trace.txt", "w");
-        if (blocks == 0 || trace == 0)
-            $fatal(1, "FATAL: blocks.txt or trace.txt cannot be opened");
+        blocks  = $fopen("blocks.txt", "w");
+        oracles = $fopen("oracle.txt", "w");
+        trace   = $fopen("trace.txt", "w");
+        if (blocks == 0 || oracles == 0 || trace == 0)
+            $fatal(1, "FATAL: blocks.txt, oracle.txt or trace.txt cannot be opened");
     end
 
     // ------------------------------------------------------------------
@@ -65,7 +73,7 @@ module calibration_tb #(
         if (ramp != 0 && next >= total - RECORD)
             vin <= RAMP_SPAN * (2.0 * real'(next - (total - RECORD)) / real'(RECORD) - 1.0);
         else
-            vin <= AMPLITUDE * $sin(6.283185307179586 * real'(phase_index) / real'(longint'(1) << RECORD_LOG2) + PHASE);
+            vin <= amplitude * $sin(6.283185307179586 * real'(phase_index) / real'(longint'(1) << RECORD_LOG2) + PHASE);
         conversion <= next;
         rst_n      <= next >= RESET_CYCLES;
     end
@@ -77,6 +85,7 @@ module calibration_tb #(
     logic        pn;
     logic [5:0]  therm;
     logic [11:0] backend;
+    logic [11:0] oracle;
     logic [11:0] dout;
     logic [23:0] alpha1;
     logic [23:0] alpha3;
@@ -92,7 +101,8 @@ module calibration_tb #(
         .vin     (vin),
         .pn      (pn),
         .therm   (therm),
-        .backend (backend)
+        .backend (backend),
+        .oracle  (oracle)
     );
 
     lovresidue_cal #(.LATENCY (LATENCY)) calibration (
@@ -118,15 +128,21 @@ module calibration_tb #(
     // a block of one record at every checkpoint and at the end, and the
     // coefficients every 2^16 conversions
 
+    // The oracle leaves the model a few clocks ahead of dout. A block of
+    // exactly SINE_BIN cycles does not see the offset, because the input
+    // repeats every record.
     always @(posedge clk) begin
         if (conversion >= checkpoint && conversion % checkpoint < RECORD
                 && conversion - conversion % checkpoint + 2 * RECORD <= total
-                || conversion >= total - RECORD && conversion < total)
+                || conversion >= total - RECORD && conversion < total) begin
             $fwrite(blocks, "%0d\n", $signed(dout));
+            $fwrite(oracles, "%0d\n", $signed(oracle));
+        end
         if (conversion % 65536 == 0)
             $fwrite(trace, "%0d %0d %0d %0d\n", conversion, $signed(alpha1), $signed(alpha3), locked);
         if (conversion + 1 >= total) begin
             $fclose(blocks);
+            $fclose(oracles);
             $fclose(trace);
             $finish;
         end

@@ -10,6 +10,12 @@
 //   r   = x + n - g D                           n ~ N(0, sigma)
 //   y   = b0 + b1 r + b2 r^2 + b3 r^3           clipped to +/-1
 //   backend = round(2048 y)                     12 bits, saturated
+//
+// The oracle is the same conversion corrected with the coefficients that
+// cancel the model's own gain and cubic, alpha1 = 1/(b1 g) and
+// alpha3 = -b3 alpha1 / b1^3, held from the start:
+//
+//   oracle  = round(2048 (D + alpha1 D_o + alpha3 D_o^3))   D_o = backend / 2048
 
 // ------------------------------------------------------------------
 // sub-ADC
@@ -55,12 +61,23 @@ module stage_residue #(
     input  logic        pn,
     output real         residue,
     output real         y,
-    output logic [11:0] code
+    output logic [11:0] code,
+    output logic [11:0] oracle
 );
+
+    localparam real ALPHA1 = 1.0 / (B1 * DAC_WEIGHT);
+    localparam real ALPHA3 = -B3 * ALPHA1 / (B1 * B1 * B1);
 
     real level;
     real amplified;
-    real scaled;
+    real backend;
+
+    // round half away from zero, then hold the top code
+    function automatic logic [11:0] twelve_bits(input real scaled);
+        if (scaled >= 2047.0)       return 12'sd2047;
+        else if (scaled <= -2048.0) return -12'sd2048;
+        else                        return 12'($rtoi(scaled + (scaled >= 0.0 ? 0.5 : -0.5)));
+    endfunction
 
     always @* begin
         level = pn ? 1.0 : -1.0;
@@ -71,15 +88,11 @@ module stage_residue #(
         residue   = x + noise - DAC_WEIGHT * level;
         amplified = B0 + B1 * residue + B2 * residue ** 2 + B3 * residue ** 3;
         y         = amplified > 1.0 ? 1.0 : amplified < -1.0 ? -1.0 : amplified;
+        code      = twelve_bits(2048.0 * y);
 
-        // round half away from zero, then hold the top code
-        scaled = 2048.0 * y;
-        if (scaled >= 2047.0)
-            code = 12'sd2047;
-        else if (scaled <= -2048.0)
-            code = -12'sd2048;
-        else
-            code = 12'($rtoi(scaled + (scaled >= 0.0 ? 0.5 : -0.5)));
+        // oracle correction of the backend code, saturated like dout
+        backend = real'($signed(code)) / 2048.0;
+        oracle  = twelve_bits(2048.0 * (level + ALPHA1 * backend + ALPHA3 * backend ** 3));
     end
 
 endmodule
@@ -145,7 +158,8 @@ module stage_model #(
     input  real         vin,
     input  logic        pn,
     output logic [5:0]  therm,
-    output logic [11:0] backend
+    output logic [11:0] backend,
+    output logic [11:0] oracle
 );
 
     // conversion in phi2
@@ -156,15 +170,19 @@ module stage_model #(
     real        residue;
     real        y;
     logic [11:0] code;
+    logic [11:0] corrected;
 
-    logic [11:0] pipeline [LATENCY + 1];
+    logic [11:0] pipeline        [LATENCY + 1];
+    logic [11:0] oracle_pipeline [LATENCY + 1];
 
     initial begin
         sampled = 0.0;
         pn_used = 1'b0;
         therm   = 6'd0;
-        for (int stage = 0; stage <= LATENCY; stage++)
-            pipeline[stage] = 12'd0;
+        for (int stage = 0; stage <= LATENCY; stage++) begin
+            pipeline[stage]        = 12'd0;
+            oracle_pipeline[stage] = 12'd0;
+        end
     end
 
     stage_noise #(.SIGMA(SIGMA), .SEED(SEED)) noise_source (
@@ -189,19 +207,24 @@ module stage_model #(
         .pn      (pn_used),
         .residue (residue),
         .y       (y),
-        .code    (code)
+        .code    (code),
+        .oracle  (corrected)
     );
 
     // sample, then present the last conversion's bits
     always @(posedge clk) begin
-        therm       <= decided;
-        pipeline[0] <= code;
-        for (int stage = 1; stage <= LATENCY; stage++)
-            pipeline[stage] <= pipeline[stage - 1];
+        therm              <= decided;
+        pipeline[0]        <= code;
+        oracle_pipeline[0] <= corrected;
+        for (int stage = 1; stage <= LATENCY; stage++) begin
+            pipeline[stage]        <= pipeline[stage - 1];
+            oracle_pipeline[stage] <= oracle_pipeline[stage - 1];
+        end
         sampled <= vin;
         pn_used <= pn;
     end
 
     assign backend = pipeline[LATENCY];
+    assign oracle  = oracle_pipeline[LATENCY];
 
 endmodule

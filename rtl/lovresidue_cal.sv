@@ -5,13 +5,15 @@
 module lovresidue_cal #(
     parameter int          LATENCY           = 0,
     parameter int          WINDOW_LOG2       = 18,
-    parameter int          STEP1_LOG2        = 18,
-    parameter int          STEP1_LOCKED_LOG2 = 21,
-    parameter int          STEP3_LOG2        = 19,
+    parameter int          GAIN_SHIFT        = 6,
+    parameter int          CUBIC_SHIFT       = 2,
+    parameter int          GEARS             = 6,
+    parameter int          GAIN_GEARS        = 1,
+    parameter int          FIRST_GEAR_LOG2   = 4,
     parameter int          LOCK_WINDOWS      = 3,
     parameter int          ACCEPT_LOG2       = 8,
-    parameter int          LOCK_LOG2         = 8,
-    parameter int          UNLOCK_LOG2       = 7,
+    parameter int          LOCK_LOG2         = 5,
+    parameter int          UNLOCK_LOG2       = 3,
     parameter logic [22:0] LFSR_SEED         = 23'h5B3C1D  // any value but zero
 ) (
     input  logic        clk,
@@ -91,21 +93,23 @@ module lovresidue_cal #(
 
     logic signed [17:0] residue;
     logic               residue_p;
+    logic        [2:0]  residue_segment;
     logic               residue_used;
 
     lovresidue_corrector u_corrector (
-        .clk          (clk),
-        .reset_n      (reset_n),
-        .code_backend (code_backend),
-        .code_therm   (code_therm),
-        .code_p       (code_p),
-        .code_used    (code_used),
-        .alpha1       ($signed(alpha1)),
-        .alpha3       ($signed(alpha3)),
-        .residue      (residue),
-        .residue_p    (residue_p),
-        .residue_used (residue_used),
-        .dout         (dout)
+        .clk             (clk),
+        .reset_n         (reset_n),
+        .code_backend    (code_backend),
+        .code_therm      (code_therm),
+        .code_p          (code_p),
+        .code_used       (code_used),
+        .alpha1          ($signed(alpha1)),
+        .alpha3          ($signed(alpha3)),
+        .residue         (residue),
+        .residue_p       (residue_p),
+        .residue_segment (residue_segment),
+        .residue_used    (residue_used),
+        .dout            (dout)
     );
 
     // ------------------------------------------------------------------
@@ -114,25 +118,28 @@ module lovresidue_cal #(
 
     lovresidue_estimator #(
         .WINDOW_LOG2       (WINDOW_LOG2),
-        .STEP1_LOG2        (STEP1_LOG2),
-        .STEP1_LOCKED_LOG2 (STEP1_LOCKED_LOG2),
-        .STEP3_LOG2        (STEP3_LOG2),
+        .GAIN_SHIFT        (GAIN_SHIFT),
+        .CUBIC_SHIFT       (CUBIC_SHIFT),
+        .GEARS             (GEARS),
+        .GAIN_GEARS        (GAIN_GEARS),
+        .FIRST_GEAR_LOG2   (FIRST_GEAR_LOG2),
         .LOCK_WINDOWS      (LOCK_WINDOWS),
         .ACCEPT_LOG2       (ACCEPT_LOG2),
         .LOCK_LOG2         (LOCK_LOG2),
         .UNLOCK_LOG2       (UNLOCK_LOG2)
     ) u_estimator (
-        .clk          (clk),
-        .reset_n      (reset_n),
-        .load         (load),
-        .residue      (residue),
-        .residue_p    (residue_p),
-        .residue_used (residue_used),
-        .cal_freeze   (cal_freeze),
-        .alpha1_init  (alpha1_init),
-        .alpha1       (alpha1),
-        .alpha3       (alpha3),
-        .locked       (locked)
+        .clk             (clk),
+        .reset_n         (reset_n),
+        .load            (load),
+        .residue         (residue),
+        .residue_p       (residue_p),
+        .residue_segment (residue_segment),
+        .residue_used    (residue_used),
+        .cal_freeze      (cal_freeze),
+        .alpha1_init     (alpha1_init),
+        .alpha1          (alpha1),
+        .alpha3          (alpha3),
+        .locked          (locked)
     );
 
 endmodule

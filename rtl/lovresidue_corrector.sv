@@ -13,6 +13,7 @@ module lovresidue_corrector (
     input  logic signed [23:0] alpha3,
     output logic signed [17:0] residue,
     output logic               residue_p,
+    output logic        [2:0]  residue_segment,
     output logic               residue_used,
     output logic        [11:0] dout
 );
@@ -47,11 +48,16 @@ module lovresidue_corrector (
     // ------------------------------------------------------------------
 
     logic signed [4:0] level;
+    logic        [2:0] segment;
 
-    // s = sum(2 t_k - 1) + p, in -7..7
+    // s = sum(2 t_k - 1) + p, in -7..7, and the segment, the count of ones
     always_comb begin
-        level = -5'sd7 + (code_p ? 5'sd2 : 5'sd0);
-        for (int k = 0; k < 6; k++) level = level + (code_therm[k] ? 5'sd2 : 5'sd0);
+        level   = -5'sd7 + (code_p ? 5'sd2 : 5'sd0);
+        segment = '0;
+        for (int k = 0; k < 6; k++) begin
+            level   = level + (code_therm[k] ? 5'sd2 : 5'sd0);
+            segment = segment + (code_therm[k] ? 3'd1 : 3'd0);
+        end
     end
 
     // ------------------------------------------------------------------
@@ -63,6 +69,7 @@ module lovresidue_corrector (
     logic signed [11:0] backend_1;
     logic        [10:0] square_1;
     logic signed [4:0]  level_1;
+    logic        [2:0]  segment_1;
     logic               p_1;
     logic               used_1;
 
@@ -74,12 +81,14 @@ module lovresidue_corrector (
             backend_1 <= '0;
             square_1  <= '0;
             level_1   <= '0;
+            segment_1 <= '0;
             p_1       <= 1'b0;
             used_1    <= 1'b0;
         end else begin
             backend_1 <= $signed(code_backend);
             square_1  <= 11'(square_full >> SQUARE_SHIFT);
             level_1   <= level;
+            segment_1 <= segment;
             p_1       <= code_p;
             used_1    <= code_used;
         end
@@ -97,6 +106,7 @@ module lovresidue_corrector (
     logic signed [13:0] bracket_2;
     logic signed [11:0] backend_2;
     logic signed [4:0]  level_2;
+    logic        [2:0]  segment_2;
     logic               p_2;
     logic               used_2;
 
@@ -114,6 +124,7 @@ module lovresidue_corrector (
             bracket_2 <= '0;
             backend_2 <= '0;
             level_2   <= '0;
+            segment_2 <= '0;
             p_2       <= 1'b0;
             used_2    <= 1'b0;
         end else begin
@@ -121,6 +132,7 @@ module lovresidue_corrector (
                          bracket < BRACKET_MIN ? 14'(BRACKET_MIN) : 14'(bracket);
             backend_2 <= backend_1;
             level_2   <= level_1;
+            segment_2 <= segment_1;
             p_2       <= p_1;
             used_2    <= used_1;
         end
@@ -137,15 +149,17 @@ module lovresidue_corrector (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            residue      <= '0;
-            level_3      <= '0;
-            residue_p    <= 1'b0;
-            residue_used <= 1'b0;
+            residue         <= '0;
+            level_3         <= '0;
+            residue_p       <= 1'b0;
+            residue_segment <= '0;
+            residue_used    <= 1'b0;
         end else begin
-            residue      <= (18'(backend_2) <<< 3) + 18'(product_full >>> PRODUCT_SHIFT);
-            level_3      <= level_2;
-            residue_p    <= p_2;
-            residue_used <= used_2;
+            residue         <= (18'(backend_2) <<< 3) + 18'(product_full >>> PRODUCT_SHIFT);
+            level_3         <= level_2;
+            residue_p       <= p_2;
+            residue_segment <= segment_2;
+            residue_used    <= used_2;
         end
     end
 

@@ -87,3 +87,46 @@ def test_empty_log_raises():
 def test_every_run_names_its_cases_once():
     cases = [case for run in logic_bench.RUNS.values() for case in run]
     assert len(cases) == len(set(cases))
+
+
+# ------------------------------------------------------------------
+# listed misses
+# ------------------------------------------------------------------
+
+def test_failed_checks_names_each_failure_with_its_detail():
+    failed = logic_bench.failed_checks(with_failure(GOOD))
+    assert failed == {"freeze.release": "alpha1=0.5103419 from 0.5824320 within 524288 conversions of release"}
+    assert logic_bench.failed_checks(GOOD) == {}
+
+
+def test_listed_miss_is_split_from_the_failures_in_either_order():
+    failed = {"level_0p30.shortfall": "13.8 dB", "freeze.release": "held"}
+    counted, listed = logic_bench.split_failures(failed, {"level_0p30.shortfall": "no alpha3"})
+    assert counted == {"freeze.release": "held"} and listed == {"level_0p30.shortfall": "13.8 dB"}
+    counted, listed = logic_bench.split_failures(failed, {"freeze.release": "known"})
+    assert counted == {"level_0p30.shortfall": "13.8 dB"} and listed == {"freeze.release": "held"}
+
+
+def test_misses_file_is_read_with_comments_and_reasons(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# header\n\nlevel_0p30.shortfall   no alpha3 (13.8 dB)  # trailing\nfreeze.release held\n")
+    assert logic_bench.read_misses(path) == {"level_0p30.shortfall": "no alpha3 (13.8 dB)", "freeze.release": "held"}
+
+
+@pytest.mark.parametrize("line", ["level_0p30.shortfall", "level_0p30 no check name", "level 0p30.alpha1 reason",
+                                  "a.b one\na.b two"])
+def test_garbled_or_repeated_miss_raises(tmp_path, line):
+    path = tmp_path / "misses.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(MeasureError):
+        logic_bench.read_misses(path)
+
+
+def test_missing_misses_file_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        logic_bench.read_misses(tmp_path / "none.txt")
+
+
+def test_project_misses_name_cases_that_the_bench_runs():
+    cases = {case for run in logic_bench.RUNS.values() for case in run}
+    assert {name.split(".")[0] for name in logic_bench.read_misses()} <= cases

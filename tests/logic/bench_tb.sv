@@ -16,10 +16,9 @@ module bench_tb (
     localparam real IDEAL_ALPHA3 = -B3 * IDEAL_ALPHA1 / (B1 * B1 * B1);
     localparam real ALPHA_SCALE  = 4194304.0;
 
-    localparam int  ALPHA1_STEP  = 2;    // 2^-21 in Q2.22
-    localparam int  ALPHA3_STEP  = 8;    // 2^-19 in Q2.22
-
     localparam real ALPHA1_TOLERANCE = 0.003;
+    localparam real ALPHA3_TOLERANCE = 0.2;
+    localparam real SHORTFALL_LIMIT  = 1.0;
     localparam real SNDR_LIMIT       = 60.0;
     localparam real FORCED_LIMIT     = 55.0;
     localparam real CORRELATION_MIN  = 0.998;
@@ -35,6 +34,17 @@ module bench_tb (
     localparam real PHASE     = 0.3;
     localparam real TWO_PI    = 6.283185307179586;
 
+    // other inputs: a 39.7 kHz sine, two tones at 17.1 and 19.0 MHz of
+    // -7 dBFS each, and 64 tones of random phase over 0.6 to 19.5 MHz at
+    // 0.25 rms (-12 dBFS), which repeat every record like the sine
+    localparam int  LOW_BIN     = 65;
+    localparam int  SECOND_BIN  = 28001;
+    localparam real TONE_SIZE   = 0.4466835921509631;
+    localparam int  NOISE_TONES = 64;
+    localparam int  NOISE_LOW   = 1000;
+    localparam int  NOISE_HIGH  = 31900;
+    localparam real NOISE_RMS   = 0.25;
+
     localparam longint WINDOW        = 64'd1 << 18;
     localparam longint MID_WINDOW    = 3 * WINDOW / 8;
     localparam longint CONVERGENCE   = 64'd1 << 24;
@@ -44,13 +54,15 @@ module bench_tb (
     localparam longint FROZEN        = 64'd1 << 21;
     localparam longint FORCED        = 64'd1 << 20;
     localparam longint OVERRANGE     = 4096;
-    localparam longint LIMIT         = 64'd1 << 26;
+    localparam longint INPUT_RUN     = 64'd1 << 24;
+    localparam longint LIMIT         = 64'd1 << 28;
 
     localparam int  RESET_CYCLES = 8;
     localparam int  SETTLE       = 64;
     localparam int  DRAIN        = 32;
     localparam int  RESUME       = 4096;
     localparam int  HISTORY      = 64;
+    localparam int  AVERAGED     = 8;
 
     // ------------------------------------------------------------------
     // stage and logic, one lane per backend latency
@@ -58,6 +70,11 @@ module bench_tb (
 
     localparam int LANES = 3;
     localparam int LATENCIES [LANES] = '{3, 0, 5};
+
+    // clocks from the input that the bench sets to the output it gives,
+    // beyond the backend's latency
+    localparam int DOUT_LAG   = 7;
+    localparam int ORACLE_LAG = 2;
 
     int          lane        = 0;
     logic        rst_n       = 1'b0;
@@ -68,6 +85,7 @@ module bench_tb (
     real         vin         = 0.0;
 
     logic        lane_pn     [LANES];
+    logic [11:0] lane_oracle [LANES];
     logic [11:0] lane_dout   [LANES];
     logic [23:0] lane_alpha1 [LANES];
     logic [23:0] lane_alpha3 [LANES];
@@ -92,7 +110,8 @@ module bench_tb (
             .vin     (vin),
             .pn      (lane_pn[i]),
             .therm   (therm),
-            .backend (backend)
+            .backend (backend),
+            .oracle  (lane_oracle[i])
         );
 
         lovresidue_cal #(.LATENCY (LATENCIES[i])) calibration (
@@ -113,12 +132,14 @@ module bench_tb (
     end
 
     logic               pn;
+    logic signed [11:0] oracle;
     logic signed [11:0] dout;
     logic signed [23:0] alpha1;
     logic signed [23:0] alpha3;
     logic               locked;
 
     assign pn     = lane_pn[lane];
+    assign oracle = lane_oracle[lane];
     assign dout   = lane_dout[lane];
     assign alpha1 = lane_alpha1[lane];
     assign alpha3 = lane_alpha3[lane];
@@ -128,29 +149,58 @@ module bench_tb (
     // input source
     // ------------------------------------------------------------------
 
-    real    sine_table   [RECORD];
-    real    cosine_table [RECORD];
-    real    history      [HISTORY];
-    longint conversion = 0;
-    bit     sine_on    = 1'b0;
-    real    amplitude  = AMPLITUDE;
-    real    centre     = 0.0;
-    real    level      = 0.0;
+    typedef enum {LEVEL, SINE, TWO_TONES, NOISE_LIKE} source_t;
+
+    real     sine_table   [RECORD];
+    real     cosine_table [RECORD];
+    real     noise_table  [RECORD];
+    real     history      [HISTORY];
+    longint  conversion = 0;
+    source_t source     = LEVEL;
+    int      signal_bin = SINE_BIN;
+    real     amplitude  = AMPLITUDE;
+    real     centre     = 0.0;
+    real     level      = 0.0;
 
     initial begin
+        longint unsigned state;
+        real             power;
         for (int k = 0; k < RECORD; k++) begin
             sine_table[k]   = $sin(TWO_PI * real'(k) / real'(RECORD) + PHASE);
             cosine_table[k] = $cos(TWO_PI * real'(k) / real'(RECORD));
+            noise_table[k]  = 0.0;
         end
         for (int k = 0; k < HISTORY; k++) history[k] = 0.0;
+
+        // noise-like table, tones of random phase from a fixed seed
+        state = 64'h2026_1220_0000_0002;
+        power = 0.0;
+        for (int tone = 0; tone < NOISE_TONES; tone++) begin
+            int  bin;
+            real phase;
+            state = state * 64'd6364136223846793005 + 64'd1442695040888963407;
+            phase = TWO_PI * real'(state >> 11) / 9007199254740992.0;
+            bin   = NOISE_LOW + tone * (NOISE_HIGH - NOISE_LOW) / NOISE_TONES;
+            for (int k = 0; k < RECORD; k++)
+                noise_table[k] += $cos(TWO_PI * real'((longint'(bin) * k) & (RECORD - 1)) / real'(RECORD) + phase);
+        end
+        for (int k = 0; k < RECORD; k++) power += noise_table[k] * noise_table[k];
+        for (int k = 0; k < RECORD; k++) noise_table[k] *= NOISE_RMS / $sqrt(power / real'(RECORD));
     end
 
     // The stage samples vin on this edge, so the value set here belongs
     // to the next conversion.
     always @(posedge clk) begin
-        real x;
-        if (sine_on) x = centre + amplitude * sine_table[(longint'(SINE_BIN) * (conversion + 1)) & (RECORD - 1)];
-        else         x = level;
+        real    x;
+        longint next;
+        next = conversion + 1;
+        case (source)
+            SINE:       x = centre + amplitude * sine_table[(longint'(signal_bin) * next) & (RECORD - 1)];
+            TWO_TONES:  x = TONE_SIZE * (sine_table[(longint'(SINE_BIN) * next) & (RECORD - 1)]
+                                         + sine_table[(longint'(SECOND_BIN) * next) & (RECORD - 1)]);
+            NOISE_LIKE: x = noise_table[next & (RECORD - 1)];
+            default:    x = level;
+        endcase
         vin                                        <= x;
         history[(conversion + 1) & (HISTORY - 1)]   = x;
         conversion                                 <= conversion + 1;
@@ -223,6 +273,14 @@ module bench_tb (
     bit                 move_on       = 1'b0;
     bit                 moved         = 1'b0;
 
+    // fitted record of dout and of the oracle against the input
+    bit                 fit_on        = 1'b0;
+    longint             fit_count     = 0;
+    real                fit_sums      [2][5];
+    bit                 average_on    = 1'b0;
+    longint             average_count = 0;
+    real                alpha3_sum    = 0.0;
+
     // DFT record
     bit                 record_on     = 1'b0;
     longint             record_count  = 0;
@@ -273,6 +331,32 @@ module bench_tb (
         if (move_on && alpha1 != $signed(alpha1_init))
             moved = 1'b1;
 
+        // fitted record, each output against the input it came from
+        if (fit_on) begin
+            real output_code [2];
+            int  lag         [2];
+            output_code = '{real'(dout), real'(oracle)};
+            lag         = '{LATENCIES[lane] + DOUT_LAG, LATENCIES[lane] + ORACLE_LAG};
+            for (int stream = 0; stream < 2; stream++) begin
+                real x;
+                real y;
+                x = history[(conversion - lag[stream]) & (HISTORY - 1)];
+                y = output_code[stream];
+                fit_sums[stream][0] += x;
+                fit_sums[stream][1] += y;
+                fit_sums[stream][2] += x * x;
+                fit_sums[stream][3] += y * y;
+                fit_sums[stream][4] += x * y;
+            end
+            fit_count++;
+        end
+
+        // alpha3 averaged over the last windows of a case
+        if (average_on) begin
+            alpha3_sum += alpha_value(alpha3);
+            average_count++;
+        end
+
         // DFT record
         if (record_on) begin
             real code;
@@ -319,14 +403,15 @@ module bench_tb (
     endtask
 
     task automatic sine(input real size, input real offset);
-        amplitude = size;
-        centre    = offset;
-        sine_on   = 1'b1;
+        amplitude  = size;
+        centre     = offset;
+        signal_bin = SINE_BIN;
+        source     = SINE;
     endtask
 
     task automatic hold_level(input real value);
-        level   = value;
-        sine_on = 1'b0;
+        level  = value;
+        source = LEVEL;
     endtask
 
     task automatic restart(input real alpha1_start, input bit freeze);
@@ -436,26 +521,27 @@ module bench_tb (
     // and DC together, and the PN force later starts part way into one too.
     // That window may commit, so the hold is measured from the first window
     // that holds DC alone.
-    task automatic dc_hold();
+    // At x = 0 and 2/7 every residue sits on a comparison level.
+    task automatic dc_hold(input string name, input real value);
         real sndr;
         real correlation;
         advance(MID_WINDOW);
-        check("dc_hold.locked_before", locked === 1'b1, $sformatf("locked=%b at the start of the DC input", locked));
-        hold_level(0.12);
+        check({name, ".locked_before"}, locked === 1'b1, $sformatf("locked=%b at the start of the DC input", locked));
+        hold_level(value);
         watch_lock(1'b1);
         advance(WINDOW + SETTLE);
         watch_hold(alpha1, alpha3, 0);
         advance(DC_HOLD - WINDOW - SETTLE);
         hold_on = 1'b0;
         lock_on = 1'b0;
-        check_hold("dc_hold.during", ALPHA1_STEP, ALPHA3_STEP);
-        check("dc_hold.during_locked", lock_breaks == 0,
-              $sformatf("locked low on %0d of %0d conversions at x = 0.12", lock_breaks, DC_HOLD));
+        check_hold({name, ".during"}, 0, 0);
+        check({name, ".during_locked"}, lock_breaks == 0,
+              $sformatf("locked low on %0d of %0d conversions at x = %.4f", lock_breaks, DC_HOLD, value));
 
         sine(AMPLITUDE, 0.0);
         advance(RECOVERY - RECORD);
         record(sndr, correlation);
-        check("dc_hold.sndr", sndr > SNDR_LIMIT,
+        check({name, ".sndr"}, sndr > SNDR_LIMIT,
               $sformatf("sndr=%.2f dB after %0d conversions of sine limit=%.0f dB", sndr, RECOVERY, SNDR_LIMIT));
     endtask
 
@@ -629,6 +715,81 @@ module bench_tb (
     endtask
 
     // ------------------------------------------------------------------
+    // case: an input that a receiver presents, from a +15% start
+    // ------------------------------------------------------------------
+
+    // SNDR of each output over the next RECORD conversions, from the fit
+    // of the output to the input it came from, so it serves any input
+    task automatic fitted_record(output real sndr, output real oracle_sndr);
+        real result [2];
+        for (int stream = 0; stream < 2; stream++)
+            for (int k = 0; k < 5; k++) fit_sums[stream][k] = 0.0;
+        fit_count = 0;
+        fit_on    = 1'b1;
+        advance(RECORD);
+        fit_on = 1'b0;
+        for (int stream = 0; stream < 2; stream++) begin
+            real n;
+            real input_variance;
+            real output_variance;
+            real covariance;
+            n               = real'(fit_count);
+            input_variance  = fit_sums[stream][2] / n - (fit_sums[stream][0] / n) ** 2;
+            output_variance = fit_sums[stream][3] / n - (fit_sums[stream][1] / n) ** 2;
+            covariance      = fit_sums[stream][4] / n - fit_sums[stream][0] * fit_sums[stream][1] / (n * n);
+            if (fit_count != RECORD || input_variance <= 0.0 || output_variance <= 0.0)
+                result[stream] = -999.0;
+            else if (covariance * covariance >= input_variance * output_variance)
+                result[stream] = 999.0;
+            else
+                result[stream] = 10.0 * $log10(covariance * covariance
+                                               / (input_variance * output_variance - covariance * covariance));
+        end
+        sndr        = result[0];
+        oracle_sndr = result[1];
+    endtask
+
+    // The input runs INPUT_RUN conversions from a +15% start. alpha3 is
+    // averaged over its last AVERAGED windows and judged against the
+    // oracle's only if the loop locked, because it moves only then; a
+    // loop that never locked must have left it at zero.
+    task automatic input_case(input string name);
+        real sndr;
+        real oracle_sndr;
+        real a1;
+        real a3;
+        restart(1.15 * IDEAL_ALPHA1, 1'b0);
+        advance(INPUT_RUN - RESET_CYCLES - AVERAGED * WINDOW);
+        alpha3_sum    = 0.0;
+        average_count = 0;
+        average_on    = 1'b1;
+        advance(AVERAGED * WINDOW - RECORD);
+        fitted_record(sndr, oracle_sndr);
+        average_on = 1'b0;
+        a1 = alpha_value(alpha1);
+        a3 = alpha3_sum / real'(average_count);
+        check({name, ".shortfall"}, oracle_sndr - sndr <= SHORTFALL_LIMIT,
+              $sformatf("sndr=%.2f dB oracle=%.2f dB shortfall=%.2f dB limit=%.1f dB locked=%b",
+                        sndr, oracle_sndr, oracle_sndr - sndr, SHORTFALL_LIMIT, locked));
+        check({name, ".alpha1"}, magnitude(a1 / IDEAL_ALPHA1 - 1.0) <= ALPHA1_TOLERANCE,
+              $sformatf("alpha1=%.7f oracle=%.7f error=%.4f%% limit=%.1f%%", a1, IDEAL_ALPHA1,
+                        100.0 * (a1 / IDEAL_ALPHA1 - 1.0), 100.0 * ALPHA1_TOLERANCE));
+        if (locked === 1'b1)
+            check({name, ".alpha3"}, magnitude(a3 / IDEAL_ALPHA3 - 1.0) <= ALPHA3_TOLERANCE,
+                  $sformatf("alpha3 mean=%.7f over %0d windows oracle=%.7f ratio=%.3f", a3, AVERAGED,
+                            IDEAL_ALPHA3, a3 / IDEAL_ALPHA3));
+        else
+            check({name, ".alpha3"}, alpha3 == '0,
+                  $sformatf("never locked, alpha3=%.7f", alpha_value(alpha3)));
+    endtask
+
+    task automatic sine_case(input string name, input real size, input int bin);
+        sine(size, 0.0);
+        signal_bin = bin;
+        input_case(name);
+    endtask
+
+    // ------------------------------------------------------------------
     // runs
     // ------------------------------------------------------------------
 
@@ -639,9 +800,36 @@ module bench_tb (
         @(negedge clk);
 
         case (run)
+            "levels_high": begin
+                sine_case("level_0p86", 0.86, SINE_BIN);
+                sine_case("level_0p90", 0.90, SINE_BIN);
+                sine_case("level_0p99", 0.99, SINE_BIN);
+            end
+            "levels_mid": begin
+                sine_case("level_0p5731", 0.5731, SINE_BIN);
+                sine_case("level_0p70", 0.70, SINE_BIN);
+                sine_case("level_0p71", 0.71, SINE_BIN);
+                sine_case("level_0p80", 0.80, SINE_BIN);
+            end
+            "levels_low": begin
+                sine_case("level_0p10", 0.10, SINE_BIN);
+                sine_case("level_0p20", 0.20, SINE_BIN);
+                sine_case("level_0p2867", 0.2867, SINE_BIN);
+                sine_case("level_0p30", 0.30, SINE_BIN);
+                sine_case("level_0p50", 0.50, SINE_BIN);
+            end
+            "signals": begin
+                sine_case("low_frequency", AMPLITUDE, LOW_BIN);
+                source = TWO_TONES;
+                input_case("two_tones");
+                source = NOISE_LIKE;
+                input_case("noise_like");
+            end
             "tracking": begin
                 convergence("convergence_up", 1.15);
-                dc_hold();
+                dc_hold("dc_hold", 0.12);
+                dc_hold("dc_zero", 0.0);
+                dc_hold("dc_level", 2.0 / 7.0);
                 forced_pn();
                 mid_run_reset();
             end
