@@ -215,7 +215,7 @@ compression reached 2.5%.
 ==============
 
 The stage's figures per corner are given below. They come from the
-clean-clone run of ``.ci/run`` at commit 617834e, whose sign-off runs
+clean-clone run of ``.ci/run`` at commit 0c08dbc, whose sign-off runs
 simulate the amplifier extracted from its layout and every other block as
 its schematic, with junction areas and estimated wire loads (the extracted
 column of the view table further down). The limits are the specification's.
@@ -305,16 +305,22 @@ analysis.
      - +0.025
    * - calibrated SNDR, model with logic, worse start (dB)
      - at least 64
-     - 67.51
-     - 68.11
-     - 66.76
-     - 65.22
-   * - sampler terminal voltage over vdd
+     - 67.75
+     - 68.54
+     - 67.45
+     - 66.23
+   * - calibrated SNDR below the oracle's, worst of three runs (dB)
      - at most 1
-     - 1.019
+     - -0.17
+     - -0.91
+     - -0.17
+     - -0.39
+   * - sampler terminal voltage over vdd, over the stage ramp
+     - at most 1
+     - 1.021
      - 1.023
-     - 1.018
-     - 1.018
+     - 1.020
+     - 1.023
    * - amplifier alone: settling error 10 ns after a full-residue step (mV)
      - at most 0.5
      -
@@ -455,11 +461,11 @@ running mean would. The settings are listed below.
      - uniform, 16 steps of 2^-15 (two backend codes at alpha1 near 1/2),
        LFSR x^20 + x^17 + 1
    * - lock
-     - three accepted windows in a row with |summed gain signs| below 2^-5
-       of 2^k1 (about 0.2% of gain error for a uniform input)
+     - three accepted windows in a row with the summed gain signs below 2^-5
+       of 2^k1 in magnitude (about 0.2% of gain error for a uniform input)
    * - loss of lock
-     - one window accepted for alpha1 with |summed gain signs| of 2^-3 of
-       2^k1 and 2048 or more
+     - one window accepted for alpha1 with the summed gain signs at 2^-3 of
+       2^k1 and 2048 or more in magnitude
    * - integrators
      - alpha1 and alpha3, 24 bits, signed Q2.22, saturating
    * - correction arithmetic
@@ -508,7 +514,7 @@ Section 6.
 -----------
 
 The calibrated figures per corner are given below. They come from the
-calibration bench of the clean-clone ``.ci/run`` at commit CIRUN, on the
+calibration bench of the clean-clone ``.ci/run`` at commit 0c08dbc, on the
 model with its parameters from that run's block runs (extracted amplifier,
 other blocks schematic) and the comparator offset pattern. Each
 calibrating run takes 3.4e7 conversions of a sine at 19.0 MHz (31129 cycles
@@ -518,7 +524,7 @@ the oracle is the first block, of those taken every 2^21 conversions, from
 which every later block lies within 1 dB of the oracle's SNDR over the same
 block.
 
-.. list-table:: Calibration on the model (CI run at CIRUN)
+.. list-table:: Calibration on the model (CI run at 0c08dbc)
    :header-rows: 1
 
    * - Figure
@@ -602,9 +608,9 @@ start. The shortfall is that of the last 2^16 outputs, both fitted to the
 input they came from, so the same figure serves every input. alpha1 must
 end within 0.3% of the oracle's, and alpha3's mean over the last eight
 windows within 20% of the oracle's when the loop locked, or at zero when
-it never did. The figures are from the logic bench of the CI run at CIRUN.
+it never did. The figures are from the logic bench of the CI run at 0c08dbc.
 
-.. list-table:: Input cases (logic bench, CI run at CIRUN)
+.. list-table:: Input cases (logic bench, CI run at 0c08dbc)
    :header-rows: 1
 
    * - Input
@@ -711,7 +717,8 @@ PN force, latencies of 0, 3 and 5 and a reset in mid-run) all pass.
 the model with the logic at each level from -40 to 0 dBFS, in 1 dB steps
 to -4 dBFS and 0.25 dB steps above, and at each DAC level plus 0.3%, each
 for 3.4e7 conversions from a +15% start, beside a frozen run. The result,
-from the run at commit LEVELSRUN in build/levels, is drawn below.
+from a run of ``make levels`` on the logic and benches of commit 0c08dbc,
+is drawn below.
 
 .. image:: figures/calibration_levels.png
 
@@ -1032,10 +1039,15 @@ output, equal on the two sides within 0.2 fF, and 340 fF in all
 The calibration logic goes through the kit's stock OpenROAD flow
 (flow/run.sh) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries, a 25 ns clock and a 5% derate on late and early paths. Its
-results in the CI run at 617834e are listed below. The worst setup path,
-at the slow corner, arrives at about 10 ns of the 25 ns period.
+results in the CI run at 0c08dbc are listed below. The worst setup path, at
+the slow corner, runs at a window's end from a segment's code count through
+the counted-segment sum, its power-of-two exponent and the step's shifter
+into alpha3, and arrives about 15 ns into the 25 ns period. The worst hold
+path, at the fast corner, is a bare flip-flop to flip-flop shift of the
+corrector's coarse level between its first two pipeline registers, with
+0.10 ns to spare.
 
-.. list-table:: Calibration logic after routing (flow bench, CI run at 617834e)
+.. list-table:: Calibration logic after routing (flow bench, CI run at 0c08dbc)
    :header-rows: 1
 
    * - Figure
@@ -1043,15 +1055,19 @@ at the slow corner, arrives at about 10 ns of the 25 ns period.
    * - routing, antenna, slew, capacitance and fanout violations
      - 0
    * - worst setup slack, slow / fast corner (ns)
-     - 15.12 / 18.97
+     - 9.62 / 18.29
    * - worst hold slack, slow / fast corner (ns)
-     - 0.26 / 0.11
+     - 0.26 / 0.10
    * - core area
-     - 156430 um2
+     - 302551 um2
    * - standard cells after routing
-     - 5595 (5317 after synthesis, 359 flip-flops)
+     - 10837 (634 flip-flops after synthesis)
    * - utilization and placement density
      - 40% core utilization, 0.60 density, one site of padding per cell
+
+The logic is twice the size of the first cut (156430 um2, 5595 cells),
+because each sub-ADC code keeps its own cubic sum, window count and code
+count for the per-segment rule of Section 7.1 (doc/failures.rst 7.7).
 
 The analog stage draws 3.04 mW at typical (Section 6). The logic's power
 was not estimated.
@@ -1116,7 +1132,7 @@ below.
 
 The benches' source impedances, references, edges and next-stage load are
 those of Section 3. The planted faults and what caught them in the CI run
-at 617834e are listed below.
+at 0c08dbc are listed below.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1135,16 +1151,16 @@ at 617834e are listed below.
      - no match
    * - ladder taps 1 and 3 exchanged, seen by the model
      - sndr_calibrated
-     - SNDR of 56.9 dB at fast_hot (56.9 to 60.6 dB over the corners and
+     - SNDR of 45.9 dB at fast_hot (45.9 to 60.7 dB over the corners and
        both starts)
    * - alpha1 stepped with the gain error instead of against it
      - logic_bench
-     - FAULTSIGN failed checks in the first run of cases (alpha1 at its
-       limit of 2.0)
+     - 4 failed checks in the first run of cases (alpha1 at its limit of
+       2.0)
    * - fixed alpha1 and alpha3 steps in place of the normalized ones
      - logic_bench
-     - FAULTSTEP failed checks in the first run of cases (alpha1 8.8% low
-       at 0.86 of full scale)
+     - 4 failed checks in the first run of cases (alpha1 8.8% low at 0.86
+       of full scale)
 
 The runs outside CI are ``make lengths`` (the shortened benches against
 their longer forms, README Section 4), ``make crossed`` (Section 10),

@@ -192,15 +192,15 @@ def settled_at(starts, sndrs, tolerance_db=1.0):
 
 
 def within_oracle_at(starts, sndrs, oracle_sndrs, tolerance_db=1.0):
-    """First block start from which every block lies within tolerance_db of its own oracle block.
+    """First block start from which no block falls more than tolerance_db below its own oracle block.
 
-    A run whose last block is still outside never came within, and gives
-    infinity.
+    A block above its oracle counts as within. A run whose last block is
+    still short never came within, and gives infinity.
     """
     starts, sndrs, oracle_sndrs = _vectors(starts, sndrs, oracle_sndrs, least=1)
     if np.any(np.diff(starts) <= 0):
         raise MeasureError("the block starts must rise")
-    outside = np.flatnonzero(np.abs(sndrs - oracle_sndrs) > tolerance_db)
+    outside = np.flatnonzero(oracle_sndrs - sndrs > tolerance_db)
     if outside.size == 0:
         return float(starts[0])
     if outside[-1] == starts.size - 1:

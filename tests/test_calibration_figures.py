@@ -38,6 +38,12 @@ def test_band_is_one_db_unless_told():
     assert measure.within_oracle_at(STARTS, sndrs, oracle, tolerance_db=2.0) == STARTS[1]
 
 
+def test_a_block_above_its_oracle_is_within():
+    oracle = [70.0] * 6
+    assert measure.within_oracle_at(STARTS, [60.0, 72.5, 71.5, 70.5, 70.0, 71.2], oracle) == STARTS[1]
+    assert measure.within_oracle_at(STARTS, [72.5, 71.5, 60.0, 70.5, 70.0, 71.2], oracle) == STARTS[3]
+
+
 def test_within_from_the_first_block():
     assert measure.within_oracle_at(STARTS, [69.5] * 6, [70.0] * 6) == STARTS[0]
 

@@ -6,11 +6,13 @@
 sampler_stress: attempts and best figures
 ============================================
 
-The project row sampler_stress holds stress.terminal_ratio, the largest
-voltage between two terminals of any sampler device over vdd at full-scale
-input, to at most 1. Every figure below is from the schematic, from
-``signoff sim signoff/lovresidue.toml stress --corner ...`` on the netlist
-named, in scratch copies of the project.
+The project row sampler_stress holds the largest voltage between two
+terminals of any sampler device over vdd to at most 1. Sections 1 to 3 give
+the stress bench's figure (stress.terminal_ratio, full-scale input), which
+held the row while the attempts were made, and Section 4 the stage ramp's,
+which holds it now. Every figure in Sections 1 to 3 is from the schematic,
+from ``signoff sim signoff/lovresidue.toml stress --corner ...`` on the
+netlist named, in scratch copies of the project.
 
 1. Figures
 ==========
@@ -91,3 +93,38 @@ kick of 15 to 30 mV through a device's overlap capacitance into a node that
 sits one vdd from another terminal of the same device, so the row needs
 those nodes held by a driver at the moment of each edge, which the
 present topology does not give.
+
+4. Reading from the stage ramp
+==============================
+
+The row now reads stage.terminal_ratio, the largest voltage between two
+terminals of any sampler device over the whole stage ramp, so the stress
+bench's four runs leave CI. The two readings were compared at every corner
+on the schematic sampler with the amplifier extracted (signoff sim of the
+stage and stress benches, before commit 0c08dbc). They are listed below.
+
+.. list-table:: terminal_ratio, stress bench against stage ramp
+   :header-rows: 1
+
+   * - Corner
+     - stress bench (worst pair)
+     - stage ramp (worst pair)
+   * - typ
+     - 1.0186 (xchgp, boost plate to gate, phi1 rise)
+     - 1.0209 (xchgp, the same pair, at x = +0.84)
+   * - slow_cold
+     - 1.0235 (xplna, relb to plmid, first phi1 fall)
+     - 1.0235 (the same pair and edge)
+   * - slow_hot
+     - 1.0176 (xplna, relb to plmid)
+     - 1.0202 (xchgp, boost plate to gate, at x = +0.84)
+   * - fast_hot
+     - 1.0184 (xchgn, boost plate to gate)
+     - 1.0234 (xchgp, boost plate to gate, at x = +0.84)
+
+The ramp reads the same or higher at every corner. At the phi1 rise the DAC
+bottom plates left by the previous conversion kick the input, and plates
+above it raise the boost plate against the lagging gate. The ramp reaches
+an input of +0.84 with all seven plates on vrefp, while the stress bench's
+PN bits never leave every plate above a full-scale input, so the stress
+bench under-reads. ``make stress`` runs both benches side by side.
