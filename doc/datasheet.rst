@@ -452,7 +452,7 @@ running mean would. The settings are listed below.
      - summed gain signs x 2^-(6 + k1), 2^k1 the power of two at or above
        the count within Delta/64 of the comparison levels, 2^10 at least
    * - alpha1 step once locked
-     - 2^-1 of the above, 2^-2 from the 16th locked window on
+     - 2^-1 of the above, 2^-2 after 16 locked windows
    * - alpha3 step, while locked
      - summed nonlinear signs of the counted segments x 2^-(2 + k3 + n),
        2^k3 the power of two at or above their window count, n = 0 to 6,
@@ -592,11 +592,18 @@ block.
 Every corner meets the specification's 64 dB from both starts, and each
 SNDR is above that of the CI run at cbf171f (67.51, 68.11, 66.76 and
 65.22 dB). slow_cold reaches the 68 dB stretch row. Every calibrated run
-ends within 1 dB of the oracle, and alpha3 settles 3 to 7% above the
-oracle's, where a slightly larger cubic correction also takes out part of
-the fifth-order term. The calibration comes within 1 dB of the oracle
-after 1.05e7 to 2.3e7 conversions, against the 1e7 aimed at, because the
-alpha3 estimate needs many windows (Section 7.4).
+ends within 1 dB of the oracle. alpha1 ends within 0.03% of the oracle's
+and alpha3 3 to 8% above it, where a slightly larger cubic correction also
+takes out part of the fifth-order term. The calibration comes within 1 dB
+of the oracle after 1.05e7 to 2.3e7 conversions, against the 1e7 aimed at,
+because the alpha3 estimate needs many windows (Section 7.4). The
+convergence at fast_hot is drawn below by ``python3 -m lovresidue.plots
+calibration`` from a run of the calibration bench at fast_hot on commit
+0c08dbc, whose figures equal those of the CI run. alpha1 reaches the
+oracle's within about 4e6 conversions from either start, lock follows, and
+alpha3 then rises to its final value within about 1e7.
+
+.. image:: figures/calibration_convergence.png
 
 7.4 Inputs
 ----------

@@ -181,6 +181,15 @@ fault and a flow on twice the cells (the flow's CPU time was 13.3 minutes
 in a run of its own against 10.4 to 10.9 before), and took away the stress
 bench's four runs.
 
+A second clean-clone run at aa62478, whose only change after 0c08dbc that
+reaches a bench is how the calibration bench counts a block above its
+oracle (no block of this run was), gave the same figures in 2014 s (33.6
+minutes) with 128.8 minutes of user and 1.7 of system CPU. Its
+specification runs took 1000 s and its faults 991 s, with the sine at
+715 s, the stage at 500, 710, 475 and 456 s, the calibration at 130 to
+141 s, the logic bench at 272 s and the flow at 459 s. The commits after
+aa62478 change only the datasheet and this README.
+
 The run before these changes, at commit 1792591, took 3125 s and 250.3
 CPU minutes: its comparator search took 54 conversions of 2.8 ns a sample
 wherever the trip lay (about 100 s a sample), and the ladder fault's rerun
