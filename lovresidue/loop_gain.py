@@ -6,7 +6,9 @@ import sys
 
 import numpy as np
 
+from .benchgen import ROOT
 from .measure import MeasureError
+from .model import read_parameters
 
 DELTA = 2 / 7
 HALF = 4681 / 32768
@@ -20,13 +22,13 @@ FLOOR_LOG2 = 10
 SEEN = 2.0 ** -8
 PHASES = 2 ** 18
 
-# the logic bench's model, tests/cases/logic_model.svh, with its 40 mV pattern
-THRESHOLDS = (-0.6342857142857, -0.5085714285714, -0.0628571428571, 0.0628571428571, 0.5085714285714,
-              0.6342857142857)
-DAC_WEIGHT = 0.9947
-B1 = 1.985
-B3 = -0.291795
-SIGMA = 2e-4
+# the logic bench's model, with its 40 mV pattern
+LOGIC_MODEL = read_parameters(ROOT / "tests" / "cases" / "logic_model.svh")
+THRESHOLDS = tuple(LOGIC_MODEL[f"THRESHOLD{k}"] for k in range(1, 7))
+DAC_WEIGHT = LOGIC_MODEL["DAC_WEIGHT"]
+B1 = LOGIC_MODEL["B1"]
+B3 = LOGIC_MODEL["B3"]
+SIGMA = LOGIC_MODEL["SIGMA"]
 
 
 def corrected_residues(x, alpha1, alpha3, thresholds=THRESHOLDS, dac_weight=DAC_WEIGHT, b1=B1, b3=B3):

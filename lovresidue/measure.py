@@ -185,10 +185,7 @@ def coherent_sndr_db(codes, signal_bin):
 def settled_at(starts, sndrs, tolerance_db=1.0):
     """First block start from which every block lies within tolerance_db of the last one."""
     starts, sndrs = _vectors(starts, sndrs, least=1)
-    if np.any(np.diff(starts) <= 0):
-        raise MeasureError("the block starts must rise")
-    outside = np.flatnonzero(np.abs(sndrs - sndrs[-1]) > tolerance_db)
-    return float(starts[0] if outside.size == 0 else starts[outside[-1] + 1])
+    return _start_after(starts, np.abs(sndrs - sndrs[-1]) > tolerance_db)
 
 
 def within_oracle_at(starts, sndrs, oracle_sndrs, tolerance_db=1.0):
@@ -198,9 +195,14 @@ def within_oracle_at(starts, sndrs, oracle_sndrs, tolerance_db=1.0):
     still short never came within, and gives infinity.
     """
     starts, sndrs, oracle_sndrs = _vectors(starts, sndrs, oracle_sndrs, least=1)
+    return _start_after(starts, oracle_sndrs - sndrs > tolerance_db)
+
+
+def _start_after(starts, outside):
+    """Start of the block after the last one outside, the first start if none is, infinity if the last is."""
     if np.any(np.diff(starts) <= 0):
         raise MeasureError("the block starts must rise")
-    outside = np.flatnonzero(oracle_sndrs - sndrs > tolerance_db)
+    outside = np.flatnonzero(outside)
     if outside.size == 0:
         return float(starts[0])
     if outside[-1] == starts.size - 1:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import dataclasses
+import re
 import subprocess
 from pathlib import Path
 
@@ -140,6 +141,21 @@ def parameter_lines(parameters):
     values = list(parameters.thresholds) + [parameters.dac_weight, *parameters.coefficients, parameters.sigma]
     width = max(len(name) for name in names)
     return [f"localparam real {name:<{width}} = {value:.12e};" for name, value in zip(names, values)]
+
+
+def read_parameters(path):
+    """The real parameters of a parameter file, as the model's testbenches include it, by name."""
+    if not Path(path).is_file():
+        raise MeasureError(f"there is no parameter file {path}")
+    found = dict(re.findall(r"localparam real (\w+)\s*=\s*(\S+);", Path(path).read_text()))
+    names = [f"THRESHOLD{k}" for k in range(1, 7)] + ["DAC_WEIGHT", "B0", "B1", "B2", "B3", "SIGMA"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} gives no {', '.join(missing)}")
+    try:
+        return {name: float(found[name]) for name in names}
+    except ValueError:
+        raise MeasureError(f"{path} holds a parameter that is not a number") from None
 
 
 def write_parameters(parameters, folder):

@@ -107,3 +107,21 @@ def test_residue_codes_saturate(tmp_path):
     codes = model.residue_codes(tmp_path, parameters, np.array([0.9, -0.9]), np.array([[0] * 6, [1] * 6]),
                                 np.array([0, 1]))
     assert list(codes) == [2047, -2048]
+
+
+def test_parameter_file_reads_back_what_was_written(tmp_path):
+    written = model.StageParameters((-0.7, -0.4, -0.1, 0.15, 0.45, 0.72), 0.9943, (0.002, 2.058, 0.003, -0.249), 2e-4)
+    found = model.read_parameters(model.write_parameters(written, tmp_path))
+    assert [found[f"THRESHOLD{k}"] for k in range(1, 7)] == pytest.approx(written.thresholds, abs=1e-12)
+    assert (found["B1"], found["B3"], found["DAC_WEIGHT"], found["SIGMA"]) == pytest.approx((2.058, -0.249, 0.9943, 2e-4))
+
+
+@pytest.mark.parametrize("edit", [("localparam real B3", "localparam real B4"), ("2.058", "2.0x8")])
+def test_parameter_file_missing_or_garbled_raises(tmp_path, edit):
+    written = model.StageParameters((-0.7, -0.4, -0.1, 0.15, 0.45, 0.72), 0.9943, (0.002, 2.058, 0.003, -0.249), 2e-4)
+    path = model.write_parameters(written, tmp_path)
+    path.write_text(path.read_text().replace(*edit))
+    with pytest.raises(MeasureError):
+        model.read_parameters(path)
+    with pytest.raises(MeasureError):
+        model.read_parameters(tmp_path / "none.svh")
