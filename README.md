@@ -187,8 +187,12 @@ oracle (no block of this run was), gave the same figures in 2014 s (33.6
 minutes) with 128.8 minutes of user and 1.7 of system CPU. Its
 specification runs took 1000 s and its faults 991 s, with the sine at
 715 s, the stage at 500, 710, 475 and 456 s, the calibration at 130 to
-141 s, the logic bench at 272 s and the flow at 459 s. The commits after
-aa62478 change only the datasheet and this README.
+141 s, the logic bench at 272 s and the flow at 459 s. A third
+clean-clone run at c41465c, which only shares one helper between the two
+convergence figures and reads the loop-gain study's parameters from their
+file, gave the same figures in 2073 s (34.6 minutes) with 123.2 minutes of
+user and 1.6 of system CPU. The commits after c41465c change only this
+README.
 
 The run before these changes, at commit 1792591, took 3125 s and 250.3
 CPU minutes: its comparator search took 54 conversions of 2.8 ns a sample
