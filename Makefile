@@ -6,10 +6,10 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.shared.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: all sine bench transfer calibration records levels loopgain decks check signoff test plots lengths crossed stress mismatch clean
+.PHONY: all sine bench transfer calibration records levels loopgain decks check signoff test plots lengths crossed stress mismatch yield range clean
 
 # main job: the whole stage converting a sine at typical
 all: sine
@@ -108,9 +108,39 @@ crossed: decks layout
 stress: decks layout
 	$(SIGNOFF) sim studies/stress.toml stress stage -j 2 --corner $(CORNER) --out build/stress-$(CORNER)
 
-# DAC, amplifier and load over 30 fixed-seed mismatch samples at typical
+# DAC, amplifier and load over 30 fixed-seed mismatch samples at typical,
+# with the bias current's spread
 mismatch: layout
 	$(SIGNOFF) sim studies/mismatch.toml transfer --samples 30 -j 4 --corner typ --out build/mismatch
+
+# calibrated SNDR over the same 30 seeds, each sample on its own comparator
+# offsets, at typical and at the range grid's worst compression, as in:
+# make yield YIELD_CORNER=ss_wcs YIELD_AT="vdd=1.32 temp=-40"
+YIELD_SAMPLES ?= 30
+YIELD_CORNER  ?= ss_wcs
+YIELD_AT      ?= vdd=1.32 temp=-40
+YIELD_JOBS    ?= 4
+YIELD_OUT     ?= build/yield
+yield: layout
+	$(SIGNOFF) sim studies/yield.toml calibration_yield --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --corner typ --out $(YIELD_OUT)/typ
+	$(SIGNOFF) sim studies/yield.toml calibration_yield --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --corner $(YIELD_CORNER) $(addprefix --at ,$(YIELD_AT)) --out $(YIELD_OUT)/worst
+	$(PYTHON) -m lovresidue.yield_report --samples $(YIELD_SAMPLES) $(YIELD_OUT)/typ $(YIELD_OUT)/worst
+
+# transfer and nominal comparators over the range grid, then the
+# calibration at the grid condition of most compression, picked from the
+# transfer runs, and the grid table in RANGE_OUT/range.rst
+#
+# A locked row missed at a grid condition makes signoff sim exit 1, so its
+# status is ignored. The table fails instead on any run that printed no figures.
+RANGE_CORNERS := ss_wcs,ss_bcs,tt_wcs,tt_bcs,ff_wcs,ff_bcs
+RANGE_JOBS    ?= 4
+RANGE_OUT     ?= build/range
+range: decks layout
+	mkdir -p $(RANGE_OUT)
+	-$(SIGNOFF) sim studies/grid.toml transfer comparator --samples 0 -j $(RANGE_JOBS) --corner $(RANGE_CORNERS) --at vdd=1.08,1.32 --at temp=-40,85 --out $(RANGE_OUT)/grid
+	$(PYTHON) -m lovresidue.range_table worst $(RANGE_OUT)/grid > $(RANGE_OUT)/worst.args
+	-$(SIGNOFF) sim studies/grid.toml calibration -j 1 $$(cat $(RANGE_OUT)/worst.args) --out $(RANGE_OUT)/calibration
+	$(PYTHON) -m lovresidue.range_table table $(RANGE_OUT)/grid --calibration $(RANGE_OUT)/calibration --rst $(RANGE_OUT)/range.rst
 
 clean:
 	rm -rf build

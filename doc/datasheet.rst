@@ -855,11 +855,10 @@ listed in signoff/pending.
 
 The DAC, the amplifier and its load were run over 30 fixed-seed mismatch
 samples at typical with the transfer bench (``make mismatch``, the kit's
-mismatch models for MOS, rppd and cap_cmim, extracted amplifier), when
-that bench had 28 conversions; it has 14 since (Section 6). The results
-are given below.
+mismatch models for MOS, rppd and cap_cmim, extracted amplifier, 14
+conversions). The results are given below.
 
-.. list-table:: DAC, amplifier and load over 30 mismatch samples (typ)
+.. list-table:: DAC, amplifier and load over 30 mismatch samples (typ, make mismatch)
    :header-rows: 1
 
    * - Figure
@@ -868,48 +867,46 @@ are given below.
      - Least
      - Greatest
    * - input-referred offset (mV)
-     - -0.38
-     - 1.60
-     - -3.85
-     - 2.60
+     - 0.02
+     - 2.10
+     - -3.02
+     - 4.16
    * - gain error against 2 (%)
-     - 2.06
-     - 1.97
-     - -3.37
-     - 5.65
+     - -1.98
+     - 0.66
+     - -2.97
+     - -0.07
    * - deviation from the best-fit line at full residue (%)
-     - 0.39
-     - 0.23
-     - 0.28
-     - 1.48
+     - 0.151
+     - 0.016
+     - 0.123
+     - 0.175
    * - cubic compression at full residue (%)
-     - 1.19
-     - 0.65
-     - 0.94
-     - 4.31
+     - 0.56
+     - 0.05
+     - 0.45
+     - 0.68
    * - amplifier supply current (mA)
-     - 2.21
-     - 0.20
-     - 1.78
-     - 2.76
+     - 1.993
+     - 0.036
+     - 1.920
+     - 2.070
 
-The compression is near 1.0% in 26 of the 30 samples. The four samples
-above 1.5% are those with the most supply current (2.51 to 2.76 mA):
-the larger drop across the loads lowers the outputs' common mode and
-squeezes the pair's headroom at the worst output. The current itself
-spreads by 9% because the constant-gm core devices are small, so the bias
-needs more area and the stack more headroom. Both are open items in
-signoff/pending.
+The bias current spreads by 1.78% (sigma over mean), inside the 3% that
+the range budget allows. The core devices (96 and 384 um2 at 4 um), the
+2 um mirrors and the tail unit XN3 (18 um2) set it, and the stretch row
+amp_supply_spread of studies/mismatch.toml prints it. No sample compresses
+more than 0.68%.
 
 The kit's cap_cmim mismatch model scales a unit by 1 + 0.01 N / sqrt(A),
 where N is a standard normal draw and A the area in um2, so a 300 fF unit
 (14.075 um square, 198 um2) has a spread of 0.071% (one sigma).
 
 The range budget with these figures is given below, output-referred at the
-largest gain, 2 (1 + 0.0785 + 3 x 0.0197) = 2.275 (the slow_cold corner's
-stage gain plus three sigma of mismatch).
+largest gain, 2 (1 + 0.0412 + 3 x 0.0066) = 2.122 (the range grid's
+highest transfer gain, Section 10, plus three sigma of mismatch).
 
-.. list-table:: Range budget at G = 2.275
+.. list-table:: Range budget at G = 2.122
    :header-rows: 1
 
    * - Term
@@ -917,92 +914,76 @@ stage gain plus three sigma of mismatch).
      - Output
    * - quantization and PN element, Delta/2 each
      - 0.286
-     - 0.650
+     - 0.607
    * - comparator offset at the 40 mV limit
      - 0.080
-     - 0.182
+     - 0.170
    * - aperture skew, 50 ps at 19 MHz
      - 0.005
      - 0.011
-   * - amplifier offset, 3 sigma (4.8 mV)
-     - 0.010
-     - 0.022
+   * - amplifier offset, 3 sigma (6.3 mV)
+     - 0.013
+     - 0.027
    * - worst output
      -
-     - 0.865 (0.135 left)
+     - 0.815 (0.185 left)
 
-10. Crossed corners
+10. Operating range
 ===================
 
-Each block's shortest bench was run once at the crossings of process,
-supply, temperature and passives that the specification's ranges allow
-(``make crossed``, studies/crossed.toml, extracted amplifier, no
-mismatch), when the transfer bench had 28 conversions and the comparator
-bench the binary search that Section 8 compares. The locked corners
-were not changed. The figures are given below.
+The stage must meet its rows anywhere inside the specification's ranges.
+``make range`` runs the transfer bench (extracted amplifier) and the
+comparator bench (no mismatch) at every condition of the range grid
+(devices ss, tt, ff; passives wcs, bcs; 1.08 and 1.32 V; -40 and 85 C),
+then the calibration bench at the condition of most compression.
+signoff/range.toml holds the grid's highest gain, lowest gain and most
+compression in CI as corners of its own.
 
-.. list-table:: Crossed corners
+10.1 Bias and headroom
+----------------------
+
+The gain is RL over the sum of half the degeneration and the pair's 1/gm,
+with the pair's gm set by a constant-gm core. Three choices hold it over
+the range. The pair at 0.15 um runs near velocity saturation, so its gm
+moves less with temperature than at 0.3 um and its own cubic is smaller.
+The core and its mirrors use long devices, XN2 has a cascode, and the
+start-up senses vcma, so the bias current moves 2% from 1.08 to 1.32 V at
+typical. 80% of the bias resistor is rsil, whose temperature coefficient
+holds the cold current up and the hot current down. That keeps the load
+drop between 0.29 and 0.55 V over the grid (DC operating point,
+schematic), the window in which the pair is linear enough at the cold end
+and keeps its headroom at the hot end.
+
+The stack is tightest where the bias current is highest against the lowest
+supply, at fast devices, fast passives, 85 C and 1.08 V. Its operating
+point at full residue on the falling side is given below (DC operating
+point of the schematic amplifier with the residue applied to its inputs).
+
+.. list-table:: Headroom at ff, fast passives, 1.08 V, 85 C, full residue
    :header-rows: 1
 
-   * - Figure
-     - slow_cold_fastpass (ss, 1.08 V, -40 C, fast passives)
-     - fast_hot_low (ff, 1.08 V, 85 C, fast passives)
-     - fast_cold_high (ff, 1.32 V, -40 C, fast passives)
-     - typ_slowpass (tt, 1.2 V, 27 C, slow passives)
-     - typ_fastpass (tt, 1.2 V, 27 C, fast passives)
-   * - transfer gain error (%)
-     - 1.72
-     - -10.98
-     - 10.44
-     - 5.31
-     - -1.38
-   * - transfer compression (%)
-     - 1.55
-     - 3.19
-     - 0.85
-     - 1.02
-     - 1.02
-   * - noise, .noise estimate (uV rms)
-     - 91.9
-     - 119.6
-     - 94.4
-     - 96.4
-     - 107.8
-   * - settling error, worse order (mV)
-     - 0.148
-     - 0.007
-     - 0.105
-     - 0.191
-     - 0.142
-   * - startup current ratio
-     - 1.000
-     - 1.000
-     - 1.000
-     - 1.000
-     - 1.000
-   * - sampler terminal ratio
-     - 1.024
-     - 1.021
-     - 1.018
-     - 1.015
-     - 1.016
-   * - comparator offsets, no mismatch (mV, 1 to 6)
-     - -4.5, -13.5, -17.5, 17.5, 13.5, 4.5
-     - -1.5, -2.5, -0.5, 0.5, 2.5, 1.5
-     - 1.5, 0.5, 0.5, -0.5, -0.5, -1.5
-     - 0.5, 0.5, 0.5, -0.5, -0.5, -0.5
-     - 0.5, -0.5, -0.5, 0.5, 0.5, -0.5
+   * - Term
+     - Volts
+   * - load drop at rest (1.43 mA a side)
+     - 0.525
+   * - output swing on the falling side
+     - 0.133
+   * - pair drain-source (its Vdsat 0.184)
+     - 0.254
+   * - tail drain-source (its Vdsat 0.153)
+     - 0.168
+   * - total
+     - 1.080
 
-Three crossings miss a figure, and each stands in signoff/pending. At fast
-devices, 85 C and 1.08 V the amplifier's current is high while the supply
-is low, so the stack runs out of headroom: the gain falls 11% and the
-compression reaches 3.2%. At fast devices, -40 C and 1.32 V the gain is
-10.4% high. At slow devices and -40 C with fast passives the compression is
-1.55%, and comparators 3 and 4 read 17.5 mV with no mismatch, because their
-front-end plates are still short of their taps when the latch fires. The
-noise, settling and start-up hold at every crossing, and the sampler's
-terminal ratio stays as at the locked corners.
+The falling-side pair keeps 70 mV above its Vdsat. The tails sit at their
+Vdsat at rest (0.145 V against 0.153 V) and below it on the side whose
+source falls, so the tails act partly as resistors at this condition only.
+The compression there is 1.13% (extracted, Section 10.2).
 
+10.2 Range grid
+---------------
+
+RANGE_TABLE
 11. Layout, power and area
 ==========================
 

@@ -390,34 +390,46 @@ sub-ADC and DAC (W5) are not built yet and say so.
      - Stage gain outside +/-10% at crossings of supply, temperature and
        passives.
      - serious
-     - Not built yet (bias that follows rppd alone).
-     - not covered yet; signoff/pending
+     - A 0.15 um pair near velocity saturation, a core and mirrors with
+       long devices, a cascode on XN2 and a start-up that senses vcma. The
+       gain stays within -6.98 to +4.12% over the range grid (extracted).
+       The supply term is 4.63 points against 2 and the temperature term
+       4.12 against 4, both open with their attempts
+       (doc/attempts/range_gain.rst).
+     - range_gain (signoff/range.toml); make range; signoff/pending
    * - U4
      - 62.9 dB calibrated at ff, 1.08 V, 85 C, fast passives.
      - serious
-     - Not built yet (headroom worked at that condition).
-     - not covered yet; signoff/pending
+     - Tails three times wider and a lower vcma give the pair the headroom,
+       and 80% rsil in the bias resistor holds the hot current down. The
+       headroom table is worked at the grid's highest current against its
+       lowest supply (datasheet Section 10). The worst compression over the
+       grid is 1.29% (ss, wcs, 1.32 V, -40 C) and the calibrated SNDR there
+       68.21 dB (make range).
+     - range_compression, range_sndr_calibrated (signoff/range.toml)
    * - U5
      - Bias current sigma 9% over mismatch.
      - minor
-     - Not built yet.
-     - not covered yet; signoff/pending
+     - Core devices of 96 and 384 um2, mirrors at 2 um and a tail unit of
+       18 um2. make mismatch gives 1.78%.
+     - make mismatch (amp_supply_spread); make yield
    * - U6
      - Comparators 3 and 4 unsettled at slow_cold.
      - serious
-     - Not built yet (nominal comparator rows).
-     - not covered yet; signoff/pending
+     - COMPARATOR_FIX
+     - comparator_nominal_1 to _6; make range
    * - U7
      - CI at 95% of its CPU budget.
      - serious
-     - The sampler's terminal ratio is read from the stage ramp, so the
-       stress bench's four runs leave CI. The ladder fault's move to the
-       nominal comparator rows waits for those rows.
+     - The sampler's terminal ratio is read from the stage ramp, the ladder
+       fault is aimed at comparator_nominal_1 (four runs) and its model
+       entry at range_sndr_calibrated (one run).
      - README Section 4 (measured CI time)
    * - W1
      - The CPU budget did not add up.
      - serious
-     - As U7; the rest waits for the range configuration.
+     - As U7. The range configuration's four runs and the nominal
+       comparator rows are paid by the ladder fault's move.
      - README Section 4
    * - W2
      - Both windows reached is not enough (0.7 of full scale fills them
@@ -447,18 +459,23 @@ sub-ADC and DAC (W5) are not built yet and say so.
    * - W6
      - The yield run left out the worst-compression condition.
      - minor
-     - Not built yet.
-     - not covered yet
+     - make yield runs the calibration bench over the 30 seeds at typical
+       and at the range configuration's worst-compression condition, each
+       sample on its own comparator offsets.
+     - make yield (datasheet Section 9)
    * - W7
      - Settling step at the range budget's worst output.
      - minor
-     - Not built yet.
-     - not covered yet
+     - The budget's worst output is now 0.815 (datasheet Section 9). The
+       settling bench's 0.53 V step scaled to 0.815 V gives SETTLING_SCALED
+       at slow_cold.
+     - settling (scaled in the datasheet, Section 6)
    * - W8
      - The headroom table's condition was not named.
      - minor
-     - Not built yet in the datasheet.
-     - not covered yet
+     - The datasheet's headroom table names its condition (ff, fast
+       passives, 1.08 V, 85 C).
+     - datasheet Section 10
 
 The loop gain per window, the fraction of a small coefficient error that
 one accepted window removes, is given below for the logic bench's model. It

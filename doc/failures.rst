@@ -92,6 +92,35 @@ schematic block runs at the corner named.
    +/-10% row (+4.26% at slow_cold). The loads moved from 2.915 um to
    3.05 um, which gives -6.87% at slow_hot and +7.85% at slow_cold.
 
+1.14 Wide fingers read as a different device
+   A scratch bias with 32 to 96 um of PMOS in two fingers (16 and 48 um a
+   finger) gave a three-unit mirror 4.2 uA against its 15.7 uA unit, and
+   mirrors with unequal finger widths moved their ratio by up to 20%
+   between corners. Every unit of a mirror now has the same finger (8 um
+   for the bias PMOS and the tails, 7.5 um for the pair), and every width
+   is a whole number of them.
+
+1.15 Start-up device left on at the cold corners
+   XS2 sensed vbc, which sits near 0.35 V at ss and -40 C, below XS2's
+   threshold, so su stayed up and XS3 injected 0.7 uA into the running core
+   at 1.32 V. The bias current then rose 31% from 1.08 to 1.32 V at ss,
+   wcs, -40 C. XS2 now senses vcma, which is above 0.5 V whenever the core
+   runs and at 0 V when it does not.
+
+1.16 All-rppd bias resistor
+   With RB all rppd the core is a true constant-gm bias and the gain moved
+   only 2.8 points over temperature (DC sweep, schematic), but the tail
+   current doubled from -40 to 85 C. At the cold end the load drop fell to
+   0.13 V and the pair compressed 8.9% at ss, 1.08 V, -40 C, wcs, and a
+   current raised to fix that left no headroom at ff, 1.08 V, 85 C. 80% of
+   RB is rsil now, which holds the current ratio over temperature near 1.3.
+
+1.17 Bias resistor off the drawing grid
+   XRV at 2.034 um put the far head of the kit's rppd cell off the 5 nm
+   grid and DRC failed eight Offgrid rules. Every resistor length and every
+   finger width is now a multiple of 5 nm (a 6.82 um pair finger failed in
+   the same way).
+
 2. Bench environment
 ====================
 

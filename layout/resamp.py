@@ -16,14 +16,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 # device sizes (um), one unit of each matched group
 # ------------------------------------------------------------------
 
-PAIR_W,  PAIR_L,  PAIR_NG  = 75,    0.3,   6    # XM1A/B, XM2A/B
-TAIL_W,  TAIL_L,  TAIL_NG  = 96,    0.3,   12   # XM3A/B, XM4A/B
+PAIR_W,  PAIR_L,  PAIR_NG  = 75,    0.15,  10   # XM1A/B, XM2A/B
+TAIL_W,  TAIL_L,  TAIL_NG  = 288,   0.3,   36   # XM3A/B, XM4A/B
 DUMMY_NG                   = 2
-LOAD_W,  LOAD_L            = 1,     3.05        # XRL1A/B, XRL2A/B
-DEGEN_W, DEGEN_L           = 2,     0.76        # XRS
+LOAD_W,  LOAD_L            = 1,     3.2         # XRL1A/B, XRL2A/B
+DEGEN_W, DEGEN_L           = 2,     1.085       # XRS
 BIAS_W                     = 1                  # XRBA/B, XRVA..D
-RB_L,    RV_L              = 4.865, 4.795
-RSIL_W,  RSIL_L            = 0.5,   34.27       # XRB2A..H
+RB_L,    RV_L              = 1.455, 1.625
+RSIL_W,  RSIL_L            = 0.5,   27.37       # XRB2A..H
 RSIL_SEGMENTS              = 8
 RSIL_PITCH                 = 1.5
 DECOUPLING                 = 40                 # XCD side
@@ -31,18 +31,19 @@ DECOUPLING                 = 40                 # XCD side
 # name: (kind, w, l, ng)
 BIAS_PMOS = {
     "XS1": ("pmos", 0.15, 10,   1),
-    "XP1": ("pmos", 8,    0.5,  2),
-    "XP2": ("pmos", 8,    0.5,  2),
-    "XP3": ("pmos", 9.6,  0.5,  2),
-    "XP4": ("pmos", 24,   0.5,  6),
+    "XP1": ("pmos", 32,   2,    4),
+    "XP2": ("pmos", 32,   2,    4),
+    "XP3": ("pmos", 192,  2,    24),
+    "XP4": ("pmos", 96,   2,    12),
 }
 BIAS_NMOS = {
-    "XN1": ("nmos", 1.5,  0.2,  1),
-    "XN2": ("nmos", 6,    0.2,  2),
+    "XN1": ("nmos", 24,   4,    3),
+    "XN2": ("nmos", 96,   4,    12),
+    "XNC": ("nmos", 16,   0.5,  2),
     "XS2": ("nmos", 1,    0.5,  1),
     "XS3": ("nmos", 0.5,  0.13, 1),
-    "XN3": ("nmos", 3.84, 0.3,  1),
-    "XN4": ("nmos", 7.5,  0.3,  2),
+    "XN3": ("nmos", 60,   0.3,  8),
+    "XN4": ("nmos", 7.5,  0.15, 1),
 }
 
 # (source, gate, drain); a source on the rail is tied straight to its tap
@@ -53,15 +54,16 @@ BIAS_NETS = {
     "XP4": ("vdd", "gp",   "vcma"),
     "XS1": ("vdd", "vss",  "su"),
     "XN1": ("vss", "vbc",  "vbc"),
-    "XN2": ("rb",  "vbc",  "gp"),
-    "XS2": ("vss", "vbc",  "su"),
+    "XN2": ("rb",  "vbc",  "dn2"),
+    "XNC": ("dn2", "vcma", "gp"),
+    "XS2": ("vss", "vcma", "su"),
     "XS3": ("vbc", "su",   "gp"),
     "XN3": ("vss", "vbn",  "vbn"),
     "XN4": ("rv",  "vcma", "vcma"),
 }
 
 # bias channel, top track first
-CHANNEL = ["gp", "vbc", "su", "vbn", "vcma", "rb", "rbs", "rv", "vss"]
+CHANNEL = ["gp", "vbc", "su", "vbn", "vcma", "dn2", "rb", "rbs", "rv", "vss"]
 
 # ------------------------------------------------------------------
 # layers and rules
@@ -515,7 +517,9 @@ vwire(2, VDD_X, VDD_Y, NTAP_Y + 0.5)
 # ------------------------------------------------------------------
 
 # Straight segments joined head to head on Metal1, both ends at the top.
-RSIL_X = max(RING_RIGHT, array_end, pmos_end) + 1.5
+# The segments and the cap clear only the nmos row, because every column
+# they raise ends in the channel, under the pmos row.
+RSIL_X = max(RING_RIGHT, array_end) + 1.5
 rsil = [Resistor(RSIL_W, RSIL_L, RSIL_X + index * RSIL_PITCH, 0.0, kind="rsil") for index in range(RSIL_SEGMENTS)]
 for index in range(RSIL_SEGMENTS - 1):
     heads = (rsil[index].high, rsil[index + 1].high) if index % 2 else (rsil[index].low, rsil[index + 1].low)

@@ -2,6 +2,7 @@
 # calibration_bench.py     stage model and calibration logic in Verilator
 # ------------------------------------------------------------------
 
+import argparse
 import os
 import subprocess
 import sys
@@ -137,11 +138,57 @@ def read_trace(path):
 # bench
 # ------------------------------------------------------------------
 
-def main():
+def worse_start(sndrs):
+    """Name and SNDR of the start that calibrated to the lower SNDR."""
+    if not sndrs:
+        raise MeasureError("there is no start to take the worse of")
+    names = list(sndrs)
+    (values,) = measure._vectors([sndrs[name] for name in names], least=1)
+    worse = int(np.argmin(values))
+    return names[worse], float(values[worse])
+
+
+def sample_offsets_run(folder, parameters, found):
+    """Both starts on the sample's own thresholds, without the offset pattern."""
+    build_folder = folder / "verilator"
+    build_folder.mkdir(parents=True, exist_ok=True)
+    model.write_parameters(parameters, build_folder)
+    binary = build(build_folder)
+
+    ideal = 1 / parameters.gain
+    sndrs, traces = {}, {}
+    for error in START_ERRORS:
+        name = f"start_{'up' if error > 0 else 'down'}"
+        _, blocks, traces[name] = simulate(binary, folder / name, CONVERSIONS, (1 + error) * ideal, False)
+        sndrs[name] = blocks[-1]
+
+    print(f"model_gain = {parameters.gain:.6g}")
+    print(f"model_noise_uvrms = {found['noise']:.6g}")
+    for k, offset in enumerate(found["subadc"], 1):
+        print(f"model_offset{k}_mv = {offset:.6g}")
+    for name, sndr in sndrs.items():
+        print(f"{name}_sndr_db = {sndr:.6g}")
+        print(f"{name}_locked = {traces[name][-1, 3]:.0f}")
+    print(f"sndr_db = {worse_start(sndrs)[1]:.6g}")
+    return 0
+
+
+def parse_options(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m lovresidue.calibration_bench")
+    parser.add_argument("--sample-offsets", action="store_true",
+                        help="the sample's own comparator offsets, no offset pattern, the two starts only")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    options = parse_options(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     parameters, found = model.block_runs(folder / "blocks", header, netlist)
+    if options.sample_offsets:
+        return sample_offsets_run(folder, parameters, found)
+
     patterned = parameters.with_offset_pattern()
     build_folder = folder / "verilator"
     build_folder.mkdir(parents=True, exist_ok=True)
@@ -183,4 +230,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

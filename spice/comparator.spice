@@ -12,12 +12,17 @@ Xi1p phi1b  phi1   vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=
 Xi2n phi1eb phi1e  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xi2p phi1eb phi1e  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* phi2 is buffered here, so the phase pin sees 24 um of gate instead of the 224 um
-* of tap switches and dummies
-Xi3n phi2b  phi2   vss  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-Xi3p phi2b  phi2   vdd  vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-Xi4n phi2d  phi2b  vss  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
-Xi4p phi2d  phi2b  vdd  vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+* phi2 is buffered here, so the phase pin sees 12 um of gate instead of the 352 um
+* of tap switches and dummies. The pin stage stays small because phi2 also drives the
+* DAC gates and the clkc delay, and a pin stage of twice the old size slowed the phi2
+* edges at slow_cold from 0.37 to 0.61 ns. phi2b is taken after phi2d, so the pin
+* stage drives one inverter only.
+Xi3n phi2n  phi2   vss  vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xi3p phi2n  phi2   vdd  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+Xi4n phi2d  phi2n  vss  vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
+Xi4p phi2d  phi2n  vdd  vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+Xi5n phi2b  phi2d  vss  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+Xi5p phi2b  phi2d  vdd  vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 
 * ------------------------------------------------------------------
 * front end
@@ -32,23 +37,29 @@ Xtnn botn   phi1   inn  vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=
 Xtnp botn   phi1b  inn  vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
 * tap switches, phi2
-* 16u/40u gives equal resistance on the low and the high tap at typ and fast_hot, so
-* the latch kickback through the two plates stays common mode; at slow_cold the low
-* side peaks at 4.3 kohm near 0.55 V, and a 0.2 V step still settles well under 1 mV
-* before clkc
-Xapn botp   phi2d  tapa vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-Xapp botp   phi2b  tapa vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-Xbnn botn   phi2d  tapb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-Xbnp botn   phi2b  tapb vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+* Both halves sit in wells tied to their own tap, the NMOS in an isolated p-well, so
+* neither carries body effect. With the bulks on the rails, the plates of comparators
+* 3 and 4 were still 4 mV short of their taps at clkc at slow_cold, and the common-mode
+* kickback came back through the unequal low and high tap switches as 17 mV of offset.
+* 48u/40u balances the low and the high tap at 1.08 V, where the NMOS has least drive.
+Xapn botp   phi2d  tapa tapa sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u
+Xapp botp   phi2b  tapa tapa sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xbnn botn   phi2d  tapb tapb sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u
+Xbnp botn   phi2b  tapb tapb sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
 * tap dummies
 * Each tap switch draws its channel charge from the ladder when phi2 rises. These
 * devices turn off on the same edge and return that charge, which would otherwise
 * pull every tap towards mid-supply while the latch decides.
-Xdan tapa   phi2b  tapa vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-Xdap tapa   phi2d  tapa vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-Xdbn tapb   phi2b  tapb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-Xdbp tapb   phi2d  tapb vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xdan tapa   phi2b  tapa tapa sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u
+Xdap tapa   phi2d  tapa tapa sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Xdbn tapb   phi2b  tapb tapb sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u
+Xdbp tapb   phi2d  tapb tapb sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+
+* isolated p-wells of the tap switches and dummies
+* 18 x 7 um estimated for 24 fingers in one row
+Xisoa tapa   vdd    vss  isolbox w=18u l=7u
+Xisob tapb   vdd    vss  isolbox w=18u l=7u
 
 * sampling capacitors
 * 100 fF against about 15 fF of latch gate and switch keeps the attenuation near 0.85

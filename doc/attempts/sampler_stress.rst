@@ -12,7 +12,8 @@ the stress bench's figure (stress.terminal_ratio, full-scale input), which
 held the row while the attempts were made, and Section 4 the stage ramp's,
 which holds it now. Every figure in Sections 1 to 3 is from the schematic,
 from ``signoff sim signoff/lovresidue.toml stress --corner ...`` on the
-netlist named, in scratch copies of the project.
+netlist named, in scratch copies of the project. Section 5 records a sixth
+attempt, which was not kept.
 
 1. Figures
 ==========
@@ -128,3 +129,90 @@ above it raise the boost plate against the lagging gate. The ramp reaches
 an input of +0.84 with all seven plates on vrefp, while the stress bench's
 PN bits never leave every plate above a full-scale input, so the stress
 bench under-reads. ``make stress`` runs both benches side by side.
+
+5. Attempt 6: holding the floating nodes
+========================================
+
+Attempt 6 went after the three weakly held nodes of Section 3 on the
+present design. Two variants were run. Every figure below is from the
+schematic sampler with the amplifier extracted, and the waveforms were read
+from each run's own table.
+
+The first variant held the gate discharge's cascode node (mid) at ground
+from the phi1 rise until the pass device is on, through two 1 um NMOS in
+series on each side, one gated by sel and one by plate (off in phi1, when
+sel sits at the input). It also put a 6 fF cap_cmim from relhi to vdd. The
+extra gate load on sel slowed its fall, so the pass device turned on later,
+the gate floated longer and the boost plate rose further. The figure rose at
+fast_hot, and the variant was dropped.
+
+The second variant kept the relhi cap and doubled the discharge device
+(offb, 2 um in two fingers, with its dummy on mid at 1 um). The relhi cap
+removes relhi from the worst pairs, and the stronger discharge keeps the
+gate's dip at the phi1 rise, while the DAC plates and sel fall before the
+pass device is on, to 9 to 12 mV below ground (12 to 16 mV before). The
+gate's boost in phi1 falls by 8 mV at typ and 15 mV at fast_hot, because
+the larger device and dummy draw more charge at the phi1 rise. The plate was not changed, so the plmid dip
+at the first phi1 fall remains.
+
+The figures of both variants are listed below.
+
+.. list-table:: Attempt 6, terminal_ratio (worst pair)
+   :header-rows: 1
+
+   * - Design, bench
+     - typ
+     - slow_cold
+     - fast_hot
+   * - present design, stress bench
+     - 1.0186 (xchgp, boost plate to gate, phi1 rise)
+     -
+     - 1.0184 (xchgn, boost plate to gate, phi1 rise)
+   * - 6a: mid hold and relhi cap, stress bench
+     - 1.0182 (xchgn, boost plate to gate, phi1 rise)
+     -
+     - 1.0204 (xchgn, boost plate to gate, phi1 rise)
+   * - 6b: relhi cap and 2 um offb, stress bench
+     - 1.0162 (xpbp, plateb to plate, plate over vdd as relb rises)
+     - no value, operating point failed
+     - 1.0169 (xpbp, the same pair)
+   * - 6b, stage ramp
+     -
+     - no value, operating point failed
+     - 1.0198 (xchgp, boost plate to gate, phi1 rise at 500.6 ns)
+
+At fast_hot the stage ramp of 6b gave a gain error of -3.416 %, a rebuild
+error of 1.141 LSB, a nonlinearity of 0.575 %, a residue peak of 0.557 and a
+model agreement of +0.025 %, which match the present design's figures in
+the README (-3.42 %, 1.13 LSB, 0.57 %, 0.56 and +0.025 %). At slow_cold the
+stress bench and the stage ramp of 6b both stopped before their first time
+step. The operating point failed through gmin and source stepping, and the
+transient start stopped on the substrate diode of the p-side isolbox
+(xisop), so the row had no value at that corner. The typ and slow_hot
+ramps and the sine were not run.
+
+Attempt 6b lowers the figure by about 0.002 to 0.004 where it ran, but it
+does not reach 1.0 and it breaks the operating point at slow_cold, so
+spice/sampler.spice was left as it was. After 6b the next pairs lie within
+0.003 of the worst: plate over vdd as relb rises (xpbp, xbotp), relb over
+vdd (xrelbn) and rel below ground (xrelbp). phi1 itself dips below ground
+at fast_hot (xplpa, 1.0128), and it comes from the clock generator, so the
+row also needs the sampler's load on phi1 and each local rail-to-rail node
+held within a few mV of its rail.
+
+The runs are listed below. The stress bench ran in a scratch copy of the
+project holding each variant, and the stage ramp ran in the work tree.
+
+.. list-table:: Attempt 6 runs
+   :header-rows: 1
+
+   * - Design
+     - Command
+   * - present design
+     - ``signoff sim studies/stress.toml stress --corner typ`` and ``--corner fast_hot``
+   * - 6a
+     - ``signoff sim studies/stress.toml stress --corner typ`` and ``--corner fast_hot``
+   * - 6b
+     - ``signoff sim studies/stress.toml stress --corner typ``, ``--corner slow_cold`` and ``--corner fast_hot``
+   * - 6b
+     - ``signoff sim signoff/lovresidue.toml stage --corner slow_cold`` and ``--corner fast_hot``
