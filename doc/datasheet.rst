@@ -194,22 +194,24 @@ the reason for every size beside the device.
        sub-ADC has two, one for the plates that track inp and one for
        those that track inn
    * - comparator
-     - two 100 fF front-end capacitors, 6/10 um track switches, 16/40 um
-       tap switches with equal dummies on the taps, 1/2 um top-plate
-       switches, one StrongARM pair of 2 um / 0.5 um
+     - two 100 fF front-end capacitors, 6/10 um track switches, 48/40 um
+       tap switches in wells tied to their own tap (the NMOS in an isolated
+       p-well) with equal dummies on the taps, 1/2 um top-plate switches,
+       one StrongARM pair of 2 um / 0.5 um, a phi2 buffer whose pin stage
+       is 4/8 um
    * - clockgen
      - kit cells: non-overlapping phases, phi1e lead, clkc 0.9 ns after
        phi2 (two delay cells), seven flip-flops
    * - resamp
-     - 150 um / 0.3 um NMOS pair, split tails of 1.06 mA at typical
-       (0.75 mA at slow_cold), 422 ohm rppd loads, 133 ohm rppd
-       degeneration, constant-gm bias whose resistor is 60% rsil, start-up,
-       vcma replica with 2.4 pF
+     - 150 um / 0.15 um NMOS pair, split tails of 576 um / 0.3 um a side
+       (0.96 mA each at typical), 451 ohm rppd loads, 176 ohm rppd
+       degeneration, constant-gm bias with 2 um mirrors, a 4 um core and a
+       cascode on XN2, a bias resistor that is 80% rsil, start-up that
+       senses vcma, vcma replica with 2.4 pF
 
-The bias resistor is 2.6 kohm of rppd in series with 3.9 kohm of rsil.
-rsil's positive temperature coefficient lifts the tail current at the cold
-corner, where the constant-gm core alone fell to 0.58 mA and the cubic
-compression reached 2.5%.
+The bias resistor is 0.9 kohm of rppd in series with 3.1 kohm of rsil.
+rsil's positive temperature coefficient holds the tail current up at the
+cold end and down at the hot end (Section 10.1).
 
 6. Performance
 ==============
@@ -1002,27 +1004,31 @@ and outn sides, D a dummy.
    * - Item
      - Arrangement
    * - input pair XM1, XM2
-     - two 75 um / 0.3 um units per side in one row, D A B B A D
+     - two 75 um / 0.15 um units per side in one row, D A B B A D
    * - tails XM3, XM4
-     - two 96 um / 0.3 um units per side in one row, D A B B A D
+     - two 288 um / 0.3 um units per side in one row, D A B B A D
    * - loads XRL1, XRL2
-     - two parallel 1 um x 3.05 um rppd segments per side, D A B B A D,
+     - two parallel 1 um x 3.2 um rppd segments per side, D A B B A D,
        dummies tied to vss
    * - degeneration XRS
-     - one 2 um x 0.76 um rppd across the centre line
+     - one 2 um x 1.085 um rppd across the centre line
    * - bias and replica resistors XRB, XRV
      - one row, D V B V V B V D, so that both centroids coincide
+   * - bias devices
+     - one NMOS row (core, cascode, tail unit, replica, start-up) and one
+       PMOS row of 2 um mirrors with 8 um fingers
    * - rsil part of the bias resistor XRB2
-     - eight 0.5 um x 34.27 um segments in series
+     - eight 0.5 um x 27.37 um segments in series
    * - guard and taps
      - ptap ring around the core, ptap columns beside the dummies, ptap row
        under the bias, ntap row in the PMOS well
    * - area
-     - 6802 um2 (bounding box, signoff run on signoff/resamp.toml)
+     - RESAMP_AREA um2 (bounding box, signoff run on signoff/resamp.toml)
 
-The extracted wiring adds 18.2 fF to each input and 21.8 to 22.0 fF to each
-output, equal on the two sides within 0.2 fF, and 340 fF in all
-(capacitance-only extraction of the signoff run on signoff/resamp.toml).
+The extracted wiring adds RESAMP_WIRING fF in all (capacitance-only
+extraction of the signoff run on signoff/resamp.toml). The cell grew from
+6802 um2 with the long bias devices (the PMOS row alone is about 120 um
+long) and the wider tails.
 
 The calibration logic goes through the kit's stock OpenROAD flow
 (flow/run.sh) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)

@@ -416,7 +416,11 @@ sub-ADC and DAC (W5) are not built yet and say so.
    * - U6
      - Comparators 3 and 4 unsettled at slow_cold.
      - serious
-     - COMPARATOR_FIX
+     - Each tap switch sits in a well tied to its own tap, the NMOS is
+       widened to balance the PMOS at 1.08 V, and the phi2 buffer keeps a
+       small pin stage. The plates reach their taps within 0.05 mV before
+       clkc at slow_cold, and the nominal offsets stay within 2.5 mV at
+       every locked corner.
      - comparator_nominal_1 to _6; make range
    * - U7
      - CI at 95% of its CPU budget.

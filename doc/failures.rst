@@ -213,6 +213,25 @@ schematic block runs at the corner named.
    +/-250 mV, so a comparator on the wrong tap reads its own trip point
    (about 141 mV) and fails by value.
 
+3.9 Tap switches short of their taps at slow_cold
+   With their bulks on the rails, the tap switches of comparators 3 and 4
+   (taps near 0.55 V) had too little drive at ss, 1.08 V, -40 C: the
+   plates were 4 mV short of their taps at clkc, and the low and high tap
+   switches (4.3 against 0.8 kohm) turned the latch's common-mode kickback
+   into 17 mV of offset. Each switch now sits in a well tied to its own tap
+   (the NMOS in an isolated p-well), and the NMOS is 48u against the
+   PMOS's 40u, which balances the two at 1.08 V. The nominal offsets are
+   within 2.5 mV at every corner.
+
+3.10 Heavier phi2 buffer delayed the residue's settled reference
+   Doubling the comparator's phi2 buffer for the wider switches put 288u of
+   gate on the phi2 net and slowed its edges at slow_cold from 0.37 to
+   0.61 ns. phi2 then fell 529 ps after clk, the settling bench's settled
+   reference landed on the next stage's early edge, and the settling row
+   read 1.03 mV at slow_cold. The pin stage is now 4u/8u (12u of gate a
+   comparator) and drives one inverter, and a third stage makes phi2b, so
+   phi2 falls 431 ps after clk and the row reads 0.006 mV.
+
 4. Benches
 ==========
 

@@ -391,7 +391,7 @@ label(1, RING_LEFT + 0.4, RING_TOP + 0.4, "vss")
 # PMOS_SHIFT moves the pmos row sideways until none of its columns meets
 # one of the nmos row below.
 BIAS_X = RING_LEFT + 1.2
-PMOS_SHIFT = 0.6
+PMOS_SHIFT = 1.5
 NMOS_Y = VDD_Y + 3.2
 TRACK_X = BIAS_X - 0.6
 CHANNEL_Y = NMOS_Y + max(max(RB_L, RV_L) + 2.8, max(w / ng for kind, w, l, ng in BIAS_NMOS.values()) + 1.6)

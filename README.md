@@ -128,7 +128,9 @@ benches simulate it extracted. Other targets, all outside CI:
 | `make transfer CORNER=slow_cold` | the DAC, amplifier and load transfer (gain, compression, b0 to b3) |
 | `make lengths CORNER=typ` | the shortened stage, sine and transfer benches against their longer forms |
 | `make crossed` | each block's shortest bench at five crossed corners (studies/crossed.toml) |
-| `make mismatch` | the DAC, amplifier and load over 30 mismatch samples at typical |
+| `make mismatch` | the DAC, amplifier and load over 30 mismatch samples at typical, with the bias current's spread (amp_supply_spread) |
+| `make range` | the transfer and comparator benches over the range grid (studies/grid.toml, 24 conditions), the calibration at the grid's worst compression, and the grid table in build/range/range.rst |
+| `make yield` | the calibration bench over the 30 mismatch seeds, each sample on its own comparator offsets, at typical and at the range configuration's worst compression (YIELD_CORNER, YIELD_AT), with mean, sigma, least and mean - 3 sigma |
 | `make calibration CORNER=fast_hot` | the model with the calibration logic at one corner (the CI bench) |
 | `make records CORNER=fast_hot` | a 2^20-point calibrated spectrum and the code density of a slow ramp on the model (studies/records.toml) |
 | `make levels` | calibrated, oracle and frozen SNDR of the model with the logic from -40 to 0 dBFS at typical (studies/levels.toml), and its plot |
@@ -243,6 +245,6 @@ the run at 1792591 at every corner; Section 1 gives the present figures.
 | model/ | the real-number stage model and the testbenches that run it with the logic |
 | flow/ | the OpenROAD flow set-up of the logic and its script, run.sh |
 | tests/ | unit tests of the measurement code, the logic's testbenches (tests/logic), the logic bench's model parameters and its listed misses (tests/cases) and the planted faults (tests/faults) |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
-| studies/ | configurations for the runs outside CI (lengths, crossed corners, mismatch, long model records, level sweep, sampler stress bench) |
+| signoff/ | the sign-off configurations (lovresidue.toml at the locked corners, range.toml at the range grid's worst conditions, resamp.toml for the drawn amplifier, and stage.shared.toml, the cells, benches and settings that the first two share), the locked limits and the pending list |
+| studies/ | configurations for the runs outside CI (lengths, crossed corners, range grid, mismatch, yield, long model records, level sweep, sampler stress bench) |
 | doc/ | datasheet, design review, design failures, attempts on unmet rows |
