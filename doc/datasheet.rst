@@ -217,7 +217,7 @@ cold end and down at the hot end (Section 10.1).
 ==============
 
 The stage's figures per corner are given below. They come from the
-clean-clone run of ``.ci/run`` at commit 0c08dbc, whose sign-off runs
+clean-clone run of ``.ci/run`` at commit b1e147d, whose sign-off runs
 simulate the amplifier extracted from its layout and every other block as
 its schematic, with junction areas and estimated wire loads (the extracted
 column of the view table further down). The limits are the specification's.
@@ -235,99 +235,129 @@ analysis.
      - fast_hot
    * - SNDR of a -1 dBFS, 18.75 MHz sine, rebuilt (dB)
      - at least 64
-     - 76.82
+     - 80.46
      -
      -
      -
    * - worst rebuilt ramp sample (12-bit LSB)
      - at most 4
-     - 0.99
-     - 1.30
-     - 1.31
-     - 1.13
+     - 1.12
+     - 1.78
+     - 1.47
+     - 0.78
    * - stage gain error against 2 (%)
      - +/-10
-     - 2.28
-     - 7.85
-     - -6.87
-     - -3.42
+     - -1.96
+     - -1.58
+     - -4.17
+     - -1.74
    * - deviation from the best-fit line at full residue (%)
      - at most 2
-     - 0.49
-     - 0.45
-     - 0.55
-     - 0.57
-   * - DAC weight g against the input
-     -
-     - 0.9945
-     - 0.9943
-     - 0.9945
-     - 0.9941
+     - 0.35
+     - 0.59
+     - 0.48
+     - 0.27
    * - largest residue of the ramp
      - at most 1
-     - 0.59
-     - 0.64
-     - 0.54
-     - 0.56
+     - 0.57
+     - 0.58
+     - 0.55
+     - 0.57
    * - analog power, supply and references (mW)
      - at most 4.4
-     - 3.04
+     - 2.90
      -
      -
      -
    * - settling error 10 ns into phi2, worse order (mV)
      - at most 0.5
      -
-     - 0.27
-     - 0.09
+     - 0.006
+     - 0.039
      -
    * - input-referred noise, .noise estimate (uV rms)
      - at most 130
-     - 101.6
-     - 82.1
-     - 106.0
-     - 120.5
+     - 106.4
+     - 86.4
+     - 107.9
+     - 124.9
    * - bias current after start-up and kick, over forced
      - 0.98 to 1.02
      - 1.000
-     - 1.000
-     - 1.000
+     - 0.997
+     - 0.998
      - 1.000
    * - cubic compression at full residue, transfer bench (%)
      - at most 1.5
-     - 0.99
-     - 1.38
-     - 1.22
-     - 1.28
+     - 0.57
+     - 1.26
+     - 0.77
+     - 0.38
    * - model against transistors, best-fit stage gain (%)
      - +/-0.5
-     - -0.003
-     - -0.072
-     - -0.041
-     - +0.025
+     - +0.067
+     - +0.053
+     - +0.063
+     - +0.075
    * - calibrated SNDR, model with logic, worse start (dB)
      - at least 64
-     - 67.75
-     - 68.54
-     - 67.45
-     - 66.23
+     - 67.30
+     - 68.28
+     - 67.33
+     - 66.26
    * - calibrated SNDR below the oracle's, worst of three runs (dB)
      - at most 1
-     - -0.17
-     - -0.91
-     - -0.17
-     - -0.39
+     - 0.20
+     - -0.46
+     - 0.03
+     - 0.27
    * - sampler terminal voltage over vdd, over the stage ramp
      - at most 1
-     - 1.021
-     - 1.023
-     - 1.020
-     - 1.023
+     - 1.0251
+     - 1.0234
+     - 1.0226
+     - 1.0264
+   * - comparator 1 offset with no mismatch (mV)
+     - +/-3
+     - +2.5
+     - +1.5
+     - +1.5
+     - +0.5
+   * - comparator 2 offset with no mismatch (mV)
+     - +/-3
+     - +1.5
+     - +0.5
+     - +1.5
+     - +0.5
+   * - comparator 3 offset with no mismatch (mV)
+     - +/-3
+     - +0.5
+     - -0.5
+     - +0.5
+     - +0.5
+   * - comparator 4 offset with no mismatch (mV)
+     - +/-3
+     - -0.5
+     - +0.5
+     - -0.5
+     - -0.5
+   * - comparator 5 offset with no mismatch (mV)
+     - +/-3
+     - -1.5
+     - -0.5
+     - -1.5
+     - -0.5
+   * - comparator 6 offset with no mismatch (mV)
+     - +/-3
+     - -2.5
+     - -1.5
+     - -1.5
+     - -0.5
    * - amplifier alone: settling error 10 ns after a full-residue step (mV)
      - at most 0.5
      -
-     - 0.025
-     - 0.13
+     - 0.075
+     - 0.048
      -
 
 Gain, nonlinearity and compression are taken against the residue that the
@@ -336,28 +366,36 @@ compression is -b3 (2/7)^2 / b1 of a cubic fit on the transfer bench, which
 reads the residue on the DAC's bottom plates. The calibration needs it at
 1.5% or less (review case T9 gives the loop model).
 
-Every binding row holds with at least 10% margin but noise at fast_hot,
-which has 7%, and compression at slow_cold, which has 8%. The amplifier's output noise on the next stage's capacitors
-is nearly fixed (174 uV at fast_hot), so the input-referred figure falls only
-with gain, and 117 uV would need G of 2.07 at fast_hot. The gain spread
-over the corners (slow_cold 7.9% above slow_hot's -6.9%) then puts
-slow_cold past +9%, or costs compression through a shorter degeneration
-resistor. The sampled kT/C term (80 uV at fast_hot) is set by the DAC's seven
-300 fF units.
+Every binding row holds with at least 10% margin but the noise at
+fast_hot, which has 4% (124.9 uV against 130 uV). The amplifier's output
+noise on the next stage's capacitors is 184 uV there (174 uV before the
+range redesign), because the longer degeneration and the three times wider
+tails add their own noise, and the sampled kT/C term is 83 uV. The 117 uV
+that would keep 10% needs about 6% less amplifier noise or 6% more gain at
+fast_hot. The gain is centred for the range grid (Section 10), so that aim
+stands in signoff/pending.
 
-The compression's margin at slow_cold is that of its estimate. The
-transfer bench fits its cubic to 14 conversions, one for each DAC code and
-PN level, spread evenly over the residue; the same bench at slow_cold
-(extracted amplifier) read 1.378% with 14 conversions, 1.346% with 20 and
-1.255% with 28, so the estimate moves by up to 0.12 points with the
-residues it is fitted to, and the 14-conversion form reads the most. With
+The sampler's largest terminal voltage is 1.0264 vdd at fast_hot, which is
+1.355 V against the 1.5 V maximum drain-source voltage that the header of
+the kit's LV MOS corner library (cornerMOSlv.lib) gives. The project row
+holds it at vdd, and six recorded attempts leave it at 1.015 to 1.026
+(doc/attempts/sampler_stress.rst), so the row carries them as
+out_of_reach in signoff/lovresidue.toml.
+
+The transfer bench fits its cubic to 14 conversions, one for each DAC code
+and PN level, spread evenly over the residue. On the amplifier before the
+range redesign the same bench at slow_cold (extracted amplifier) read
+1.378% with 14 conversions, 1.346% with 20 and 1.255% with 28, so the
+estimate moves by up to 0.12 points with the residues it is fitted to, and
+the 14-conversion form reads the most. With
 28 conversions (the CI run at 1792591) the four corners read 0.98, 1.25,
 1.18 and 1.26%. The stage ramp reads 1.41 to 1.47% at the slow corners,
 because its cubic is fitted to 20 samples across every code.
 
 The held residue of the typical stage ramp against the amplified residue
-x - g D is shown below, drawn by ``make plots`` from the stage run folder
-(build/signoff/lovresidue/spec/stage/typ) of the CI run at 1792591.
+x - g D is shown below, drawn by ``python3 -m lovresidue.plots transfer``
+from the stage run folder (build/signoff/lovresidue/spec/stage/typ) of the
+CI run at b1e147d.
 
 .. image:: figures/stage_transfer.png
 
@@ -369,7 +407,7 @@ stage bench's own transfer run at the corner (Section 7.2). No run of the
 whole stage with every block as its schematic was made for these figures,
 so that column is empty.
 
-.. list-table:: Best-fit stage gain by view (CI run at 617834e)
+.. list-table:: Best-fit stage gain by view (CI run at b1e147d)
    :header-rows: 1
 
    * - Corner
@@ -379,24 +417,24 @@ so that column is empty.
      - Model against extracted (%, limit +/-0.5)
    * - typ
      -
-     - 2.0455
-     - 2.0455
-     - -0.003
+     - 1.9607
+     - 1.9620
+     - +0.067
    * - slow_cold
      -
-     - 2.1569
-     - 2.1554
-     - -0.072
+     - 1.9684
+     - 1.9694
+     - +0.053
    * - slow_hot
      -
-     - 1.8625
-     - 1.8617
-     - -0.041
+     - 1.9165
+     - 1.9177
+     - +0.063
    * - fast_hot
      -
-     - 1.9317
-     - 1.9322
-     - +0.025
+     - 1.9653
+     - 1.9667
+     - +0.075
 
 7. Calibration
 ==============
@@ -526,7 +564,7 @@ the oracle is the first block, of those taken every 2^21 conversions, from
 which every later block lies within 1 dB of the oracle's SNDR over the same
 block.
 
-.. list-table:: Calibration on the model (CI run at 0c08dbc)
+.. list-table:: Calibration on the model (CI run at b1e147d)
    :header-rows: 1
 
    * - Figure
@@ -537,71 +575,74 @@ block.
      - fast_hot
    * - SNDR, -1 dBFS, +15% / -15% start (dB)
      - at least 64
-     - 67.76 / 67.75
-     - 68.54 / 68.56
-     - 67.45 / 67.48
-     - 66.25 / 66.24
+     - 67.39 / 67.30
+     - 68.28 / 68.28
+     - 67.33 / 67.33
+     - 66.27 / 66.26
    * - SNDR, 0.86 of full scale, +15% start (dB)
      -
-     - 67.47
-     - 68.22
-     - 66.95
-     - 65.91
+     - 67.20
+     - 68.08
+     - 67.12
+     - 66.23
    * - oracle SNDR, -1 dBFS / 0.86 of full scale (dB)
      -
-     - 67.58 / 67.26
-     - 67.63 / 67.25
-     - 67.10 / 66.78
-     - 65.85 / 65.49
+     - 67.50 / 67.21
+     - 67.82 / 67.48
+     - 67.35 / 67.03
+     - 66.52 / 66.24
    * - worst shortfall of the three runs (dB)
      - at most 1
-     - -0.17
-     - -0.91
-     - -0.17
-     - -0.39
+     - 0.20
+     - -0.46
+     - 0.03
+     - 0.27
    * - SNDR frozen at the ideal gain (dB)
      - reported
-     - 52.15
-     - 49.05
-     - 50.48
-     - 49.83
+     - 56.52
+     - 50.06
+     - 54.13
+     - 59.71
    * - within 1 dB of the oracle, +15% / -15% / 0.86 (millions of
        conversions)
      -
-     - 21.0 / 23.1 / 12.6
-     - 10.5 / 10.5 / 10.5
-     - 10.5 / 21.0 / 12.6
-     - 10.5 / 21.0 / 12.6
+     - 23.1 / 23.1 / 21.0
+     - 21.0 / 21.0 / 12.6
+     - 23.1 / 23.1 / 12.6
+     - 27.3 / 27.3 / 10.5
    * - alpha1 / alpha3 at the end, +15% start
      -
-     - 0.48866 / 0.01477
-     - 0.46146 / 0.01753
-     - 0.53580 / 0.02358
-     - 0.51660 / 0.02296
+     - 0.51081 / 0.00973
+     - 0.50595 / 0.02109
+     - 0.52172 / 0.01414
+     - 0.51043 / 0.00691
    * - model gain b1 g
      -
-     - 2.0465
-     - 2.1669
-     - 1.8663
-     - 1.9357
+     - 1.9579
+     - 1.9765
+     - 1.9168
+     - 1.9591
    * - model noise, .noise estimate (uV rms)
      -
-     - 101.6
-     - 82.1
-     - 106.0
-     - 120.5
+     - 106.4
+     - 86.4
+     - 107.9
+     - 124.9
 
-Every corner meets the specification's 64 dB from both starts, and each
-SNDR is above that of the CI run at cbf171f (67.51, 68.11, 66.76 and
-65.22 dB). slow_cold reaches the 68 dB stretch row. Every calibrated run
-ends within 1 dB of the oracle. alpha1 ends within 0.03% of the oracle's
-and alpha3 3 to 8% above it, where a slightly larger cubic correction also
-takes out part of the fifth-order term. The calibration comes within 1 dB
-of the oracle after 1.05e7 to 2.3e7 conversions, against the 1e7 aimed at,
-because the alpha3 estimate needs many windows (Section 7.4). The
+Every corner meets the specification's 64 dB from both starts, and
+slow_cold reaches the 68 dB stretch row. Every calibrated run ends within
+1 dB of the oracle. The amplifier's lower compression (0.38 to 1.26%
+against 0.99 to 1.38% before the range redesign) raises the frozen SNDR by
+1 to 10 dB and leaves less for the cubic to correct, so the calibrated
+figures are within 0.4 dB of the earlier run at 0c08dbc (67.76, 68.54,
+67.45 and 66.25 dB), where the noise and the model gain moved instead. The
+calibration comes within 1 dB of the oracle after 1.05e7 to 2.7e7
+conversions, against the 1e7 aimed at, because the alpha3 estimate needs
+many windows (Section 7.4). The
 convergence at fast_hot is drawn below by ``python3 -m lovresidue.plots
 calibration`` from a run of the calibration bench at fast_hot on commit
-0c08dbc, whose figures equal those of the CI run. alpha1 reaches the
+0c08dbc, before the range redesign, whose figures equal those of that
+commit's CI run. alpha1 reaches the
 oracle's within about 4e6 conversions from either start, lock follows, and
 alpha3 then rises to its final value within about 1e7.
 
@@ -795,10 +836,9 @@ conversion a decision. The search starts at the threshold, reaches out
 each side of the trip, and then halves that bracket to 1 mV, or to 16 mV
 beyond +/-64 mV, where every trip fails the 40 mV row by far. The 30
 fixed-seed mismatch samples at typical of the clean-clone ``.ci/run`` at
-commit 617834e (schematic) took 36 to 40 decisions each, and their offsets
-are given below.
+commit b1e147d (schematic) gave the offsets below.
 
-.. list-table:: Comparator offsets over 30 mismatch samples (typ, CI run at 617834e)
+.. list-table:: Comparator offsets over 30 mismatch samples (typ, CI run at b1e147d)
    :header-rows: 1
 
    * - Comparator
@@ -807,50 +847,54 @@ are given below.
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - 1
-     - 2.07
-     - 7.30
-     - -19.8
-     - 24.0
+     - 2.57
+     - 6.75
+     - -17.7
+     - 22.8
    * - 2
-     - -0.37
-     - 6.00
-     - -18.4
-     - 17.6
+     - 0.33
+     - 9.36
+     - -27.7
+     - 28.4
    * - 3
-     - 1.20
-     - 7.34
-     - -20.8
-     - 23.2
+     - 0.00
+     - 9.00
+     - -27.0
+     - 27.0
    * - 4
-     - -3.87
-     - 7.64
-     - -26.8
-     - 19.0
+     - 0.47
+     - 8.00
+     - -23.5
+     - 24.5
    * - 5
-     - -1.70
-     - 8.04
-     - -25.8
-     - 22.4
+     - -2.97
+     - 8.07
+     - -27.2
+     - 21.2
    * - 6
-     - -1.30
-     - 10.61
-     - -33.1
-     - 30.5
+     - -3.00
+     - 6.50
+     - -22.5
+     - 16.5
 
-The earlier binary search (nine decisions a comparator, 2.8 ns
-conversions, 20 ps steps; CI run at 1792591) read the same samples within
-0.26 mV at every mean - 3 sigma and mean + 3 sigma (comparator 6: -32.9 and
-+30.4 mV); doc/failures.rst 4.6 gives the change.
+With no mismatch the six offsets read +2.5, +1.5, +0.5, -0.5, -1.5 and
+-2.5 mV at typical and within 1.5 mV at slow_cold, slow_hot and fast_hot
+(rows comparator_nominal_1 to _6, Section 6). The error grows with the
+threshold and has the sign of the 0.57% that the comparator bench's 5 ohm
+reference resistors take from the ladder's span.
 
-The first cut showed mean offsets of +6.7 to -7.7 mV that pulled the outer
-thresholds toward zero, because a partner's plate step on a shared tap
-squeezed every tap toward mid-supply until the latch fired. With one ladder
-for the inp plates and one for the inn plates the means are within 4 mV,
-and with no mismatch the six offsets read within 0.5 mV at typical and
-fast_hot. At slow_cold the front-end plates of comparators 3 and 4 are
-still short of their taps when the latch fires, and they read -16.5 mV
-with no mismatch (scratch run with the slow_cold clkc delay), which is
-listed in signoff/pending.
+Each tap switch sits in a well tied to its own tap, the NMOS in an
+isolated p-well, so neither half carries body effect, and the NMOS is
+48 um against the PMOS's 40 um, which balances the low and the high tap at
+1.08 V. Before, the plates of comparators 3 and 4 (taps near 0.55 V) were
+still 4 mV short of their taps at clkc at slow_cold, and the unequal
+switches turned the latch's common-mode kickback into -16.5 mV of offset
+with no mismatch. Now every plate is within 0.05 mV of its tap before clkc
+at slow_cold (scratch probe deck on the comparator bench). The wells and
+the wider switches spread the offsets more than before (comparator 2's
+sigma rose from 6.0 to 9.4 mV), still inside the 40 mV rows. The phi2
+buffer keeps a 4/8 um pin stage, because a heavier one slowed the phi2
+edges and delayed the residue's settled reference (doc/failures.rst 3.10).
 
 9. Amplifier mismatch and range
 ===============================
@@ -899,6 +943,36 @@ the range budget allows. The core devices (96 and 384 um2 at 4 um), the
 2 um mirrors and the tail unit XN3 (18 um2) set it, and the stretch row
 amp_supply_spread of studies/mismatch.toml prints it. No sample compresses
 more than 0.68%.
+
+The calibrated SNDR over the same 30 seeds is given below (``make
+yield``, design of commit b1e147d). Each sample runs the calibration
+bench's block runs under its own mismatch, so the model takes that
+sample's comparator offsets from its own sub-ADC search, without the fixed
+40 mV offset pattern of the CI run, and calibrates from +15% and -15%
+gain error. The worse start is the sample's figure. The second condition
+is the range configuration's worst compression.
+
+.. list-table:: Calibrated SNDR over 30 mismatch samples (make yield, model with logic)
+   :header-rows: 1
+
+   * - Condition
+     - Mean (dB)
+     - Sigma (dB)
+     - Least (dB)
+     - Mean - 3 sigma (dB)
+   * - typ
+     - 67.32
+     - 0.17
+     - 66.81
+     - 66.81
+   * - ss, wcs, 1.32 V, -40 C
+     - 68.20
+     - 0.21
+     - 67.70
+     - 67.58
+
+Mean - 3 sigma is at least 64 dB at both conditions, as the range budget
+requires.
 
 The kit's cap_cmim mismatch model scales a unit by 1 + 0.01 N / sqrt(A),
 where N is a standard normal draw and A the area in um2, so a 300 fF unit
@@ -949,8 +1023,9 @@ with the pair's gm set by a constant-gm core. Three choices hold it over
 the range. The pair at 0.15 um runs near velocity saturation, so its gm
 moves less with temperature than at 0.3 um and its own cubic is smaller.
 The core and its mirrors use long devices, XN2 has a cascode, and the
-start-up senses vcma, so the bias current moves 2% from 1.08 to 1.32 V at
-typical. 80% of the bias resistor is rsil, whose temperature coefficient
+start-up senses vcma, so from 1.08 to 1.32 V at typical the core current
+moves 1.6% and the amplifier's supply current 4.4% (DC operating point,
+schematic). 80% of the bias resistor is rsil, whose temperature coefficient
 holds the cold current up and the hot current down. That keeps the load
 drop between 0.29 and 0.55 V over the grid (DC operating point,
 schematic), the window in which the pair is linear enough at the cold end
@@ -966,7 +1041,7 @@ point of the schematic amplifier with the residue applied to its inputs).
 
    * - Term
      - Volts
-   * - load drop at rest (1.43 mA a side)
+   * - load drop at rest (1.29 mA a side)
      - 0.525
    * - output swing on the falling side
      - 0.133
@@ -985,7 +1060,346 @@ The compression there is 1.13% (extracted, Section 10.2).
 10.2 Range grid
 ---------------
 
-RANGE_TABLE
+The figures of ``make range`` on the design of commit b1e147d (transfer
+bench with the extracted amplifier, comparator bench on the schematic
+without mismatch, calibration bench at the condition of most compression)
+are given below. The two tables are written by lovresidue/range_table.py
+into build/range/range.rst and copied here.
+
+.. list-table:: Transfer and nominal comparator figures over the range grid
+   :header-rows: 1
+
+   * - Condition
+     - Gain error (%)
+     - Compression (%)
+     - Supply (mA)
+     - Offset 1 (mV)
+     - Offset 2 (mV)
+     - Offset 3 (mV)
+     - Offset 4 (mV)
+     - Offset 5 (mV)
+     - Offset 6 (mV)
+     - Largest offset magnitude (mV)
+   * - ss_wcs 1.08 V -40 C
+     - -1.61
+     - 1.26
+     - 1.341
+     - +1.5
+     - +0.5
+     - -0.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - ss_wcs 1.08 V 85 C
+     - -4.23
+     - 0.77
+     - 1.727
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ss_wcs 1.32 V -40 C
+     - +2.23
+     - 1.29
+     - 1.401
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ss_wcs 1.32 V 85 C
+     - +0.04
+     - 0.72
+     - 1.798
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - ss_bcs 1.08 V -40 C
+     - -2.17
+     - 0.85
+     - 2.001
+     - +1.5
+     - +0.5
+     - -0.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - ss_bcs 1.08 V 85 C
+     - -6.25
+     - 1.25
+     - 2.562
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ss_bcs 1.32 V -40 C
+     - +0.37
+     - 0.66
+     - 2.093
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - ss_bcs 1.32 V 85 C
+     - -2.80
+     - 0.36
+     - 2.671
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - tt_wcs 1.08 V -40 C
+     - -1.92
+     - 1.03
+     - 1.442
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - tt_wcs 1.08 V 85 C
+     - -4.35
+     - 0.70
+     - 1.839
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - tt_wcs 1.32 V -40 C
+     - +2.16
+     - 1.07
+     - 1.504
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - tt_wcs 1.32 V 85 C
+     - +0.24
+     - 0.65
+     - 1.913
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - tt_bcs 1.08 V -40 C
+     - -3.15
+     - 0.73
+     - 2.127
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - tt_bcs 1.08 V 85 C
+     - -6.98
+     - 1.00
+     - 2.699
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - tt_bcs 1.32 V -40 C
+     - -0.24
+     - 0.57
+     - 2.221
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - tt_bcs 1.32 V 85 C
+     - -3.12
+     - 0.32
+     - 2.811
+     - +0.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -0.5
+     - 0.5
+   * - ff_wcs 1.08 V -40 C
+     - +0.05
+     - 0.98
+     - 1.546
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ff_wcs 1.08 V 85 C
+     - -2.66
+     - 0.69
+     - 1.954
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ff_wcs 1.32 V -40 C
+     - +4.12
+     - 1.00
+     - 1.608
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - ff_wcs 1.32 V 85 C
+     - +1.97
+     - 0.65
+     - 2.028
+     - +0.5
+     - +2.5
+     - +0.5
+     - -0.5
+     - -8.5
+     - -0.5
+     - 8.5
+   * - ff_bcs 1.08 V -40 C
+     - -1.87
+     - 0.70
+     - 2.257
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ff_bcs 1.08 V 85 C
+     - -5.98
+     - 1.13
+     - 2.840
+     - +1.5
+     - +1.5
+     - +0.5
+     - -0.5
+     - -1.5
+     - -1.5
+     - 1.5
+   * - ff_bcs 1.32 V -40 C
+     - +1.31
+     - 0.53
+     - 2.350
+     - +1.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -1.5
+     - 1.5
+   * - ff_bcs 1.32 V 85 C
+     - -1.71
+     - 0.38
+     - 2.951
+     - +0.5
+     - +0.5
+     - +0.5
+     - -0.5
+     - -0.5
+     - -0.5
+     - 0.5
+
+.. list-table:: Extremes of the range grid against their budgets
+   :header-rows: 1
+
+   * - Term
+     - Condition
+     - Value
+     - Budget
+     - Verdict
+   * - highest gain error
+     - ff_wcs 1.32 V -40 C
+     - +4.12 %
+     - +9 %
+     - PASS
+   * - lowest gain error
+     - tt_bcs 1.08 V 85 C
+     - -6.98 %
+     - -9 %
+     - PASS
+   * - gain span over supply
+     - ff_wcs 85 C
+     - +4.63 points
+     - 2 points
+     - FAIL
+   * - gain span over temperature
+     - ff_bcs 1.08 V
+     - -4.12 points
+     - 4 points
+     - FAIL
+   * - most compression
+     - ss_wcs 1.32 V -40 C
+     - 1.29 %
+     - 1.5 %
+     - PASS
+   * - worst comparator offset
+     - ff_wcs 1.32 V 85 C
+     - 8.5 mV
+     - 3 mV
+     - FAIL
+   * - calibrated SNDR, worse start
+     - ss_wcs 1.32 V -40 C
+     - 68.24 dB
+     - 64 dB
+     - PASS
+
+The gain stays within -6.98 to +4.12% and the compression within 1.29%
+over the whole grid, and the calibrated SNDR at the most compression is
+68.24 dB from the worse start (68.26 dB from the other). The supply and
+temperature terms of the gain, 4.63 and 4.12 points, miss the range
+budget's 2 and 4 points and stand in signoff/pending with their attempts
+(doc/attempts/range_gain.rst). Every nominal comparator offset is within
+2.5 mV but one: at ff, wcs, 1.32 V, 85 C one conversion of comparator 5's
+search (at -8 mV) left comparators 2 to 5 all within 1.1 mV of zero, as a
+failed operating point does, and the search took its sign, so comparator
+5 reads -8.5 mV there. That run stands in signoff/pending.
+
 11. Layout, power and area
 ==========================
 
@@ -1023,9 +1437,9 @@ and outn sides, D a dummy.
      - ptap ring around the core, ptap columns beside the dummies, ptap row
        under the bias, ntap row in the PMOS well
    * - area
-     - RESAMP_AREA um2 (bounding box, signoff run on signoff/resamp.toml)
+     - 11103 um2 (bounding box, signoff run on signoff/resamp.toml)
 
-The extracted wiring adds RESAMP_WIRING fF in all (capacitance-only
+The extracted wiring adds 786 fF in all (capacitance-only
 extraction of the signoff run on signoff/resamp.toml). The cell grew from
 6802 um2 with the long bias devices (the PMOS row alone is about 120 um
 long) and the wider tails.
@@ -1033,7 +1447,8 @@ long) and the wider tails.
 The calibration logic goes through the kit's stock OpenROAD flow
 (flow/run.sh) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries, a 25 ns clock and a 5% derate on late and early paths. Its
-results in the CI run at 0c08dbc are listed below. The worst setup path, at
+results in the CI run at b1e147d (the same as at 0c08dbc, because the logic
+did not change) are listed below. The worst setup path, at
 the slow corner, runs at a window's end from a segment's code count through
 the counted-segment sum, its power-of-two exponent and the step's shifter
 into alpha3, and arrives about 15 ns into the 25 ns period. The worst hold
@@ -1041,7 +1456,7 @@ path, at the fast corner, is a bare flip-flop to flip-flop shift of the
 corrector's coarse level between its first two pipeline registers, with
 0.10 ns to spare.
 
-.. list-table:: Calibration logic after routing (flow bench, CI run at 0c08dbc)
+.. list-table:: Calibration logic after routing (flow bench, CI run at b1e147d)
    :header-rows: 1
 
    * - Figure
@@ -1063,7 +1478,8 @@ The logic is twice the size of the first cut (156430 um2, 5595 cells),
 because each sub-ADC code keeps its own cubic sum, window count and code
 count for the per-segment rule of Section 7.1 (doc/failures.rst 7.7).
 
-The analog stage draws 3.04 mW at typical (Section 6). The logic's power
+The analog stage draws 2.90 mW at typical (Section 6), 3.04 mW before the
+range redesign. The logic's power
 was not estimated.
 
 12. Verification
@@ -1095,13 +1511,15 @@ below.
    * - comparator
      - the sub-ADC, one 2.15 ns conversion for each decision of a search
        per comparator (six decisions for a trip within 16 mV of its
-       threshold), 30 mismatch samples at typical
+       threshold), 30 mismatch samples at typical and one run without
+       mismatch at every corner
    * - startup
      - the amplifier and bias with supply ramps of 100 ns and 10 us, then a
        current kick, read as each copy's supply current, every corner
    * - transfer
      - sampler, DAC, amplifier and next stage over 14 conversions, one for
-       each code and PN pair, every corner
+       each code and PN pair, every corner and the range configuration's
+       three corners
    * - amp (signoff/resamp.toml)
      - the extracted amplifier alone, fed from seven 300 fF units per side
        through the DAC's own drivers, slow corners
@@ -1111,7 +1529,8 @@ below.
        Verilator for 3.4e7 conversions of a -1 dBFS, 19.0 MHz sine from
        +15% and from -15% gain error and of a sine at 0.86 of full scale
        from +15%, each beside the oracle's output, and 2^17 conversions
-       with the coefficients frozen at the ideal gain; every corner
+       with the coefficients frozen at the ideal gain; every corner, and
+       the range configuration's worst-compression corner
    * - logic_bench
      - lovresidue_cal around the model with typed-in typical-like
        parameters (tests/cases/logic_model.svh), 29 cases with known
@@ -1126,7 +1545,7 @@ below.
 
 The benches' source impedances, references, edges and next-stage load are
 those of Section 3. The planted faults and what caught them in the CI run
-at 0c08dbc are listed below.
+at b1e147d are listed below.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1135,35 +1554,39 @@ at 0c08dbc are listed below.
      - Row
      - Caught by
    * - ladder taps 1 and 3 exchanged
-     - comparator_offset_1
-     - mean + 3 sigma of +169.1 mV
+     - comparator_nominal_1
+     - +150.5 mV at typical (138 to 150.5 mV at the four corners)
+   * - ladder taps 1 and 3 exchanged, seen by the model
+     - range_sndr_calibrated (signoff/range.toml)
+     - 45.9 dB at the range configuration's worst compression
    * - bias start-up removed from the schematic and the layout
      - startup
-     - current_ratio of 0.0018 after the kick
+     - current_ratio of 4.2e-7 at slow_cold
    * - one input-pair unit of the layout wired to the other side
      - lvs (signoff/resamp.toml)
      - no match
-   * - ladder taps 1 and 3 exchanged, seen by the model
-     - sndr_calibrated
-     - SNDR of 45.9 dB at fast_hot (45.9 to 60.7 dB over the corners and
-       both starts)
    * - alpha1 stepped with the gain error instead of against it
      - logic_bench
-     - 4 failed checks in the first run of cases (alpha1 at its limit of
-       2.0)
+     - 4 failed checks in the first run of cases
    * - fixed alpha1 and alpha3 steps in place of the normalized ones
      - logic_bench
-     - 4 failed checks in the first run of cases (alpha1 8.8% low at 0.86
-       of full scale)
+     - 4 failed checks in the first run of cases
+
+The ladder fault reran the comparator at the four corners without mismatch
+in place of the 30 samples, and its model entry reran the calibration at
+one corner in place of four, so the faults took 72 s against 941 s at
+0c08dbc.
 
 The runs outside CI are ``make lengths`` (the shortened benches against
-their longer forms, README Section 4), ``make crossed`` (Section 10),
-``make mismatch`` (Section 9), ``make records`` (Section 7.6), ``make
-levels`` (Section 7.5), ``make loopgain`` (Section 7.1) and ``make stress``
-(the four-conversion stress bench beside the stage ramp). The crossed
-corners and the mismatch samples were run on the transistor benches only,
-not through the model and the logic. The calibration's other inputs run on
-the logic bench's typed-in model and, in ``make levels``, on the typical
-corner's model, not at the other corners. No bench estimates the logic's
-power, and the logic's gate-level netlist after the flow was not
-simulated.
+their longer forms, README Section 4), ``make range`` (Section 10),
+``make mismatch`` and ``make yield`` (Section 9), ``make records`` (Section
+7.6), ``make levels`` (Section 7.5), ``make loopgain`` (Section 7.1) and
+``make stress`` (the four-conversion stress bench beside the stage ramp).
+``make crossed`` and its studies/crossed.toml were not run again after the
+range redesign, because ``make range`` covers every crossing. The range
+grid and the mismatch samples run on the transistor benches, and only the
+range grid's worst condition and the yield samples go through the model
+and the logic. The calibration's other inputs run on the logic bench's
+typed-in model and, in ``make levels``, on the typical corner's model, not
+at the other corners. No bench estimates the logic's power, and the
+logic's gate-level netlist after the flow was not simulated.

@@ -350,9 +350,11 @@ they are listed with the plan's findings.
 
 The landed stage was run beyond its four corners and its one -1 dBFS
 calibration input, and a fresh reading of the plan's new sections followed.
-The cases below name the test or run that covers each one. The cases that
-belong to the stage's operating range (U3 to U7, W6 to W8) and to the drawn
-sub-ADC and DAC (W5) are not built yet and say so.
+The cases below name the test or run that covers each one. The cases of the
+stage's operating range (U3 to U7, W1, W6 to W8) are built, with the
+range budget's supply and temperature terms still open in signoff/pending,
+and the case of the drawn sub-ADC and DAC (W5) is not built yet and says
+so.
 
 .. list-table:: Operating-space cases
    :header-rows: 1
@@ -411,7 +413,8 @@ sub-ADC and DAC (W5) are not built yet and say so.
      - Bias current sigma 9% over mismatch.
      - minor
      - Core devices of 96 and 384 um2, mirrors at 2 um and a tail unit of
-       18 um2. make mismatch gives 1.78%.
+       18 um2. make mismatch gives 1.78%, and make yield a calibrated SNDR
+       of mean - 3 sigma 66.81 dB at typical.
      - make mismatch (amp_supply_spread); make yield
    * - U6
      - Comparators 3 and 4 unsettled at slow_cold.
@@ -465,15 +468,16 @@ sub-ADC and DAC (W5) are not built yet and say so.
      - minor
      - make yield runs the calibration bench over the 30 seeds at typical
        and at the range configuration's worst-compression condition, each
-       sample on its own comparator offsets.
+       sample on its own comparator offsets. Mean - 3 sigma is 66.81 and
+       67.58 dB.
      - make yield (datasheet Section 9)
    * - W7
      - Settling step at the range budget's worst output.
      - minor
      - The budget's worst output is now 0.815 (datasheet Section 9). The
-       settling bench's 0.53 V step scaled to 0.815 V gives SETTLING_SCALED
-       at slow_cold.
-     - settling (scaled in the datasheet, Section 6)
+       settling bench's worst reading, 0.039 mV at slow_hot for a 0.53 V
+       step, scales to 0.06 mV for 0.815 V, inside the 0.5 mV row.
+     - settling (slow_cold, slow_hot)
    * - W8
      - The headroom table's condition was not named.
      - minor

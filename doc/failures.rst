@@ -325,9 +325,17 @@ schematic block runs at the corner named.
 5.8 Series resistors with equal segments
    Every rppd segment carries its own two heads, and 20 um of body is not
    twice 10 um once the heads count, so equal segments could not hold both
-   XRB and XRV within 0.2% with a practical count. XRB has two segments of
-   4.865 um and XRV four of 4.795 um, which hold both totals within 0.03%
-   at typical and keep their centroids together.
+   XRB and XRV within 0.2% with a practical count. XRB took two segments of
+   4.865 um and XRV four of 4.795 um, which held both totals within 0.03%
+   at typical and kept their centroids together. The range redesign kept
+   the two and four segments at 1.455 and 1.625 um.
+
+5.9 Bias row built only with its start-up devices
+   With the longer bias devices the PMOS row's shift of 0.6 um kept every
+   column clear of the NMOS row's, but the patched copy without XS1 to XS3
+   put two vbc columns on one x, the script stopped, and the start-up
+   fault's build failed in CI. A shift of 1.5 um clears the columns with
+   and without the start-up devices (1.2 to 2.4 um do).
 
 6. Sampler
 ==========

@@ -59,7 +59,7 @@ XN1  vbc  vbc  vss vss sg13_lv_nmos w=24u  l=4u   ng=3  $ core diode, 96 um2
 XN2  dn2  vbc  rb  vss sg13_lv_nmos w=96u  l=4u   ng=12 $ K = 4
 
 * XNC holds XN2's drain one Vgs below vcma, so the core current no longer
-* follows the supply through XN2's drain (10% to 2% from 1.08 to 1.32 V at typ).
+* follows the supply through XN2's drain (1.6% from 1.08 to 1.32 V at typ).
 XNC  gp   vcma dn2 vss sg13_lv_nmos w=16u  l=0.5u ng=2  $ cascode of XN2
 
 * XRB and XRV are rppd segments interleaved in one row, each with its own

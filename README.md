@@ -29,12 +29,16 @@ through the kit's stock OpenROAD flow (flow/).
 The residue amplifier and its bias are drawn (layout/resamp.py) and signed
 off on their own in signoff/resamp.toml. Every stage bench simulates the
 amplifier extracted from that layout, with the other blocks as schematics.
+The amplifier's gain is set by its rppd load and degeneration against the
+pair's gm, which a constant-gm bias holds, and it keeps its rows over the
+whole range grid of process, passives, supply and temperature, whose worst
+conditions signoff/range.toml signs off as corners of its own.
 
 ## 1 Results
 
 The table lists the stage's figures per corner. Every figure comes from one
-run of `.ci/run` in a clean clone at commit 0c08dbc (the sign-off runs of
-signoff/lovresidue.toml and signoff/resamp.toml). The transistor rows run
+run of `.ci/run` in a clean clone at commit b1e147d (the sign-off runs of
+signoff/lovresidue.toml, signoff/range.toml and signoff/resamp.toml). The transistor rows run
 the amplifier extracted from its layout with the other blocks as
 schematics; the command labels them "on the schematic" because most blocks
 are. The model rows run the real-number model, whose parameters come from
@@ -46,57 +50,89 @@ signoff/pending.
 
 | Row | Figure | View | Limit | typ | slow_cold | slow_hot | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | sine.sndr_db (dB) | extracted | >= 64 | 76.82 | | | |
-| function_corners | stage.rebuild_error_lsb (LSB) | extracted | <= 4 | 0.99 | 1.30 | 1.31 | 1.13 |
-| gain_error | stage.gain_error_pct (%) | extracted | +/-10 | 2.28 | 7.85 | -6.87 | -3.42 |
-| nonlinearity | stage.nonlinearity_pct (%) | extracted | <= 2 | 0.49 | 0.45 | 0.55 | 0.57 |
-| residue_range | stage.residue_peak | extracted | <= 1 | 0.59 | 0.64 | 0.54 | 0.56 |
-| power | stage.power_mw (mW) | extracted | <= 4.4 | 3.04 | | | |
-| model_agreement | stage.model_gain_error_pct (%) | model against extracted | +/-0.5 | -0.003 | -0.072 | -0.041 | +0.025 |
-| sndr_calibrated | calibration.sndr_db (dB), +15% / -15% start | model with logic | >= 64 | 67.76 / 67.75 | 68.54 / 68.56 | 67.45 / 67.48 | 66.25 / 66.23 |
-| sndr_calibrated_stretch | calibration.sndr_db (dB) | model with logic | >= 68 (stretch) | 67.75 | 68.54 | 67.45 | 66.23 |
-| sndr_uncalibrated | calibration.sndr_uncal_db (dB) | model | reported | 52.15 | 49.05 | 50.48 | 49.83 |
-| settling | settling.error_mv (mV, worse order) | extracted | <= 0.5 | | 0.27 | 0.09 | |
-| noise | noise.input_uvrms (uV, estimate) | extracted | <= 130 | 101.6 | 82.1 | 106.0 | 120.5 |
-| noise_stretch | noise.input_uvrms (uV, estimate) | extracted | <= 100 (stretch) | 101.6 | 82.1 | 106.0 | 120.5 |
-| comparator_offset_1 to _6 | comparator.offsetK_mv (mV) | schematic | +/-40 | -33.1 to +30.5 (comparator 6) | | | |
-| startup | startup.current_ratio | extracted | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 |
+| function_typical | sine.sndr_db (dB) | extracted | >= 64 | 80.46 |  |  |  |
+| function_corners | stage.rebuild_error_lsb (LSB) | extracted | <= 4 | 1.12 | 1.78 | 1.47 | 0.78 |
+| gain_error | stage.gain_error_pct (%) | extracted | +/-10 | -1.96 | -1.58 | -4.17 | -1.74 |
+| nonlinearity | stage.nonlinearity_pct (%) | extracted | <= 2 | 0.35 | 0.59 | 0.48 | 0.27 |
+| residue_range | stage.residue_peak | extracted | <= 1 | 0.57 | 0.58 | 0.55 | 0.57 |
+| power | stage.power_mw (mW) | extracted | <= 4.4 | 2.90 |  |  |  |
+| model_agreement | stage.model_gain_error_pct (%) | model against extracted | +/-0.5 | +0.067 | +0.053 | +0.063 | +0.075 |
+| sndr_calibrated | calibration.sndr_db (dB), +15% / -15% start | model with logic | >= 64 | 67.39 / 67.30 | 68.28 | 67.33 | 66.27 / 66.26 |
+| sndr_calibrated_stretch | calibration.sndr_db (dB) | model with logic | >= 68 (stretch) | 67.30 | 68.28 | 67.33 | 66.26 |
+| sndr_uncalibrated | calibration.sndr_uncal_db (dB) | model | reported | 56.52 | 50.06 | 54.13 | 59.71 |
+| settling | settling.error_mv (mV, worse order) | extracted | <= 0.5 |  | 0.006 | 0.039 |  |
+| noise | noise.input_uvrms (uV, estimate) | extracted | <= 130 | 106.4 | 86.4 | 107.9 | 124.9 |
+| noise_stretch | noise.input_uvrms (uV, estimate) | extracted | <= 100 (stretch) | 106.4 | 86.4 | 107.9 | 124.9 |
+| startup | startup.current_ratio | extracted | 0.98 to 1.02 | 1.000 | 0.997 | 0.998 | 1.000 |
+| comparator_offset_1 to _6 | comparator.offsetK_mv (mV), mean +/- 3 sigma of 30 samples | schematic | +/-40 | -27.7 to +28.4 (comparator 2) | | | |
 | logic_bench | logic_bench.failures (12 listed misses apart) | model with logic | 0 | 0 | | | |
 | logic_reset | logic_reset.unknown_outputs | logic | 0 | 0 | | | |
 | logic_violations | flow.violations | routed logic | 0 | 0 | | | |
 | logic_setup_slack | flow.setup_slack_ns (ns, slow and fast) | routed logic | >= 0 | 9.62 | | | |
 | logic_hold_slack | flow.hold_slack_ns (ns, slow and fast) | routed logic | >= 0 | 0.10 | | | |
 | logic_area | flow.core_area_um2 (um2) | routed logic | reported | 302551 | | | |
-| amp_settling | amp.settling_error_mv (mV, resamp alone) | extracted | <= 0.5 | | 0.025 | 0.13 | |
-| compression (project) | transfer.compression_pct (%), 14 conversions | extracted | <= 1.5 | 0.99 | 1.38 | 1.22 | 1.28 |
-| sampler_stress (project) | stage.terminal_ratio, over the ramp | extracted | <= 1 | 1.021 | 1.023 | 1.020 | 1.023 |
-| shortfall (project) | calibration.shortfall_db (dB), worst of three runs | model with logic | <= 1 | -0.17 | -0.91 | -0.17 | -0.39 |
-| core_area | resamp.area_um2 (um2) | layout | reported | 6802 | | | |
+| comparator_nominal_1 (project) | comparator.offset1_mv (mV), no mismatch | schematic | +/-3 | +2.5 | +1.5 | +1.5 | +0.5 |
+| comparator_nominal_2 (project) | comparator.offset2_mv (mV), no mismatch | schematic | +/-3 | +1.5 | +0.5 | +1.5 | +0.5 |
+| comparator_nominal_3 (project) | comparator.offset3_mv (mV), no mismatch | schematic | +/-3 | +0.5 | -0.5 | +0.5 | +0.5 |
+| comparator_nominal_4 (project) | comparator.offset4_mv (mV), no mismatch | schematic | +/-3 | -0.5 | +0.5 | -0.5 | -0.5 |
+| comparator_nominal_5 (project) | comparator.offset5_mv (mV), no mismatch | schematic | +/-3 | -1.5 | -0.5 | -1.5 | -0.5 |
+| comparator_nominal_6 (project) | comparator.offset6_mv (mV), no mismatch | schematic | +/-3 | -2.5 | -1.5 | -1.5 | -0.5 |
+| compression (project) | transfer.compression_pct (%), 14 conversions | extracted | <= 1.5 | 0.57 | 1.26 | 0.77 | 0.38 |
+| sampler_stress (project) | stage.terminal_ratio, over the ramp | extracted | <= 1 | 1.0251 | 1.0234 | 1.0226 | 1.0264 |
+| shortfall (project) | calibration.shortfall_db (dB), worst of three runs | model with logic | <= 1 | 0.20 | -0.46 | 0.03 | 0.27 |
+| amp_settling | amp.settling_error_mv (mV, resamp alone) | extracted | <= 0.5 |  | 0.075 | 0.048 |  |
+| core_area | resamp.area_um2 (um2) | layout | reported | 11103 | | | |
+
+The range configuration (signoff/range.toml) holds the range grid's worst
+conditions found by `make range` as corners of its own: ff, wcs, 1.32 V,
+-40 C (highest gain), tt, bcs, 1.08 V, 85 C (lowest gain) and ss, wcs,
+1.32 V, -40 C (most compression). Its rows in the same CI run are listed
+below.
+
+| Row | Figure | View | Limit | range_high_gain | range_low_gain | range_compression |
+| --- | --- | --- | --- | --- | --- | --- |
+| range_gain (project) | transfer.gain_error_pct (%) | extracted | +/-10 | 4.12 | -6.98 | 2.23 |
+| range_compression (project) | transfer.compression_pct (%) | extracted | <= 1.5 | 1.00 | 1.00 | 1.29 |
+| range_sndr_calibrated (project) | calibration.sndr_db (dB), +15% / -15% start | model with logic | >= 64 | | | 68.26 / 68.24 |
+
+Outside CI, on the same design, `make mismatch` gives the amplifier's
+bias current a spread of 1.78% (sigma over mean, 30 samples at typical),
+and `make yield` a calibrated SNDR with mean - 3 sigma of 66.81 dB at
+typical and 67.58 dB at the range configuration's worst compression (30
+samples each, every sample on its own comparator offsets; datasheet
+Section 9).
 
 Every binding row is met but sampler_stress, which is missed at every
-corner and stands in signoff/pending with its attempts in
-doc/attempts/sampler_stress.rst. The stretch rows noise_stretch (three
-corners) and sndr_calibrated_stretch (all but slow_cold) are missed. The
-logic bench's input cases judge the calibration against the oracle
-correction (the model corrected with its own ideal coefficients) for sines
-from 0.1 to 0.99 of full scale, a low-frequency sine, two tones and a
-noise-like signal. Twelve of their checks miss and are listed in
-tests/cases/logic_misses.txt and signoff/pending: every sine below 0.51 of
-full scale, where the 40 mV offset pattern leaves the cubic estimate
-nothing to measure, two sines at 0.86 and 0.90 of full scale, where the
-cubic estimate's scatter after 2^24 conversions costs 3 to 4 dB, and the
-low-frequency sine's alpha3 (doc/attempts/shortfall.rst and datasheet
-Section 7.4). All planted faults are caught: the ladder's taps 1 and 3
-exchanged, once on comparator_offset_1 (+169.1 mV at mean + 3 sigma) and
-once through the model's sub-ADC run on sndr_calibrated (45.9 to 60.7 dB
-over the corners and both starts); the bias without its start-up devices
-(current_ratio 0.0018); an alpha1 step of the wrong sign and fixed alpha1
-and alpha3 steps in the logic (4 failed checks in logic_bench each); and
-one input-pair unit of the layout wired to the other side (lvs).
+corner (1.0226 to 1.0264, or 1.355 V at fast_hot against the 1.5 V maximum
+drain-source voltage of the kit's LV MOS corner library) and stands in
+signoff/pending with six recorded attempts in
+doc/attempts/sampler_stress.rst, which the row carries as out_of_reach.
+The stretch rows noise_stretch (three corners) and sndr_calibrated_stretch
+(all but slow_cold) are missed. Over the range grid of `make range`
+(datasheet Section 10) the gain stays within -6.98 to +4.12%, but it moves
+4.63 points with the supply and 4.12 with temperature against the range
+budget's 2 and 4 points; both stand in signoff/pending with their attempts
+in doc/attempts/range_gain.rst. The logic bench's input cases judge the
+calibration against the oracle correction (the model corrected with its
+own ideal coefficients) for sines from 0.1 to 0.99 of full scale, a
+low-frequency sine, two tones and a noise-like signal. Twelve of their
+checks miss and are listed in tests/cases/logic_misses.txt and
+signoff/pending: every sine below 0.51 of full scale, where the 40 mV
+offset pattern leaves the cubic estimate nothing to measure, two sines at
+0.86 and 0.90 of full scale, where the cubic estimate's scatter after 2^24
+conversions costs 3 to 4 dB, and the low-frequency sine's alpha3
+(doc/attempts/shortfall.rst and datasheet Section 7.4). All planted faults
+are caught: the ladder's taps 1 and 3 exchanged, once on
+comparator_nominal_1 (+150.5 mV at typical) and once through the model's
+sub-ADC run on range_sndr_calibrated (45.9 dB); the bias without its
+start-up devices (current_ratio 4.2e-7 at slow_cold); an alpha1 step of
+the wrong sign and fixed alpha1 and alpha3 steps in the logic (4 failed
+checks in logic_bench each); and one input-pair unit of the layout wired
+to the other side (lvs).
 
 The held residue of the typical stage ramp against the amplified residue
-is shown below, drawn by `make plots` from the stage run folder of the CI
-run at 1792591, whose stage figures are the same as those above.
+is shown below, drawn by `python3 -m lovresidue.plots transfer` from the
+stage run folder of the CI run at b1e147d.
 
 ![stage transfer](doc/figures/stage_transfer.png)
 
@@ -141,12 +177,13 @@ benches simulate it extracted. Other targets, all outside CI:
 
 ## 4 Simulation time
 
-The clean-clone `.ci/run` at commit 0c08dbc on this 8-core machine took
-1993 s (33.2 minutes) and passed, with 127.9 minutes of user and 1.6
+The clean-clone `.ci/run` at commit b1e147d on this 8-core machine took
+1514 s (25.2 minutes) and passed, with 125.8 minutes of user and 1.4
 minutes of system CPU (`time bash .ci/run`), within the 40 minutes and 200
 CPU minutes that CI must keep to. Its parts were the stage's specification
-runs (1029 s), the stage's five faults (941 s) and the amplifier's
-configuration (about 25 s). The run time of each bench in that run, with up
+runs (1068 s), the stage's four faults (72 s), the range configuration
+(123 s for its rows and 217 s for its fault) and the amplifier's
+configuration (about 40 s). The run time of each bench in that run, with up
 to eight runs at once, is listed below against the plan's CPU budget
 (../shared/architecture.md Section 4.6; every run here is one thread but
 the flow's two). Each time is from the first to the last file that the run
@@ -154,53 +191,42 @@ wrote in its folder.
 
 | Bench | Corners | Run time per corner (s) | Plan (CPU minutes) |
 | --- | --- | --- | --- |
-| sine (32 conversions) | typ | 678 | 16 |
-| stage (20 conversions, the sampler's terminal ratio, then the model's transfer and noise runs and the model) | typ, slow_cold, slow_hot, fast_hot | 487, 683, 485, 492 | 58 for four |
-| comparator | typ, 30 samples | 30 a sample on average (40 at most), 913 in all | 28 |
-| calibration (block runs, Verilator build, three 3.4e7-conversion runs, one frozen run) | typ, slow_cold, slow_hot, fast_hot | 136, 139, 132, 130 | 18 for four |
-| flow (two threads) | none | 478 | 11 |
-| settling | slow_cold, slow_hot | 182, 134 | 8 for two |
-| transfer (14 conversions) | typ, slow_cold, slow_hot, fast_hot | 64, 63, 58, 59 | 7 for four |
-| logic_bench (29 cases, 15 of them inputs against the oracle) | none | 284 | 6 with logic_reset |
-| startup | every corner | 24 to 26 | 4 for four with noise |
-| noise | every corner | 4 to 6 | |
-| logic_reset | none | about 1 | |
-| amp (signoff/resamp.toml, with DRC, LVS and extraction) | slow_cold, slow_hot | about 25 for the whole configuration | 7 with the drawn leaves |
+| sine (32 conversions) | typ | 724 | 16 |
+| stage (20 conversions, the sampler's terminal ratio, then the model's transfer and noise runs and the model) | typ, slow_cold, slow_hot, fast_hot | 553, 715, 536, 548 | 58 for four |
+| comparator | typ, 30 samples, and every corner without mismatch | 34 a run on average (47 at most), 1153 in all for 34 runs | 28 and 4 |
+| calibration (block runs, Verilator build, three 3.4e7-conversion runs, one frozen run) | typ, slow_cold, slow_hot, fast_hot | 158, 134, 127, 128 | 18 for four |
+| flow (two threads) | none | 455 | 11 |
+| settling | slow_cold, slow_hot | 202, 136 | 8 for two |
+| transfer (14 conversions) | typ, slow_cold, slow_hot, fast_hot | 80, 77, 67, 74 | 7 for four |
+| logic_bench (29 cases, 15 of them inputs against the oracle) | none | 273 | 6 with logic_reset |
+| startup | every corner | 56 to 62 | 4 for four with noise |
+| noise | every corner | 8 to 39 | |
+| logic_reset | none | under 1 | |
+| range configuration: transfer and calibration | range_high_gain, range_low_gain, range_compression | transfer 58, 52, 60; calibration 122 | 10 |
+| amp (signoff/resamp.toml, with DRC, LVS and extraction) | slow_cold, slow_hot | 16, 17, about 40 for the whole configuration | 7 with the drawn leaves |
 
-The stress bench's four runs (70 to 106 s each at 38ce419's load) left CI,
-because the stage ramp now reads the sampler's terminal ratio (README
-Section 1, doc/attempts/sampler_stress.rst). The faults took 941 s: the
-ladder fault reran the 30 comparator samples two at a time (940 s), the
-same taps seen by the model reran the calibration at every corner (540 s),
-the bias fault the startup bench (90 s), and the two logic faults the logic
-bench (66 s each, because the bench stops after its first run of cases
-that has a failure not on its list of misses). Every run was faster than in
-the runs at 617834e and 38ce419 (the sine 678 s against 1144 and 981 s, the
-stage at slow_cold 683 s against 1094 and 949 s), so the machine was less
-loaded or faster this time. The changes of this run added a third
-calibrating run a corner, the logic bench's input cases, a second logic
-fault and a flow on twice the cells (the flow's CPU time was 13.3 minutes
-in a run of its own against 10.4 to 10.9 before), and took away the stress
-bench's four runs.
+The faults took 72 s in the stage's configuration: the ladder fault reran
+the comparator at the four corners without mismatch, the bias fault the
+startup bench, and the two logic faults the logic bench (the bench stops
+after its first run of cases that has a failure not on its list of
+misses). The ladder fault's model entry reran the calibration at the range
+configuration's one corner (217 s). At 0c08dbc the faults took 941 s, with
+the ladder fault rerunning the 30 comparator samples and the model entry
+the calibration at four corners. The comparator takes 34 s a run against
+30 s before, because each tap switch now sits in its own well.
 
-A second clean-clone run at aa62478, whose only change after 0c08dbc that
-reaches a bench is how the calibration bench counts a block above its
-oracle (no block of this run was), gave the same figures in 2014 s (33.6
-minutes) with 128.8 minutes of user and 1.7 of system CPU. Its
-specification runs took 1000 s and its faults 991 s, with the sine at
-715 s, the stage at 500, 710, 475 and 456 s, the calibration at 130 to
-141 s, the logic bench at 272 s and the flow at 459 s. A third
-clean-clone run at c41465c, which only shares one helper between the two
-convergence figures and reads the loop-gain study's parameters from their
-file, gave the same figures in 2073 s (34.6 minutes) with 123.2 minutes of
-user and 1.6 of system CPU. The commits after c41465c change only this
-README.
+Outside CI, `make range` took about 16 minutes with RANGE_JOBS=4 and
+`make yield` about 38 minutes with YIELD_JOBS=4, run side by side on the
+design of b1e147d after its CI run, and `make mismatch` about 9 minutes.
 
-The run before these changes, at commit 1792591, took 3125 s and 250.3
-CPU minutes: its comparator search took 54 conversions of 2.8 ns a sample
-wherever the trip lay (about 100 s a sample), and the ladder fault's rerun
-of the 30 samples, two at a time, took 1534 s. doc/failures.rst 4.6 gives
-the present search.
+A first clean-clone run at ad4127c failed after 1452 s (24.2 minutes,
+145.9 minutes of user CPU, on a machine still busy with other runs for
+its first minutes): the layout script stopped on two columns of the bias
+row when the bias fault took the start-up devices out, so that fault's
+build failed. b1e147d moves the PMOS row of the bias so that the script
+builds with and without them. The figures of its stage configuration are
+those of b1e147d within 0.26 dB (sine), 0.03 dB (calibration) and 0.002
+(stage ramp).
 
 The sine, the stage ramp and the transfer bench were shortened, and
 `make lengths` runs each against its longer form at one corner. The sine
