@@ -215,6 +215,12 @@ the ladder fault rerunning the 30 comparator samples and the model entry
 the calibration at four corners. The comparator takes 34 s a run against
 30 s before, because each tap switch now sits in its own well.
 
+A clean-clone run at 317ca52, which changes only documents, figures, the
+pending list and one comment line after b1e147d, gave the same figures in
+1798 s (30.0 minutes) with 153.1 minutes of user and 1.7 of system CPU,
+on a more loaded machine (the stage's specification runs took 1190 s). The
+commits after 317ca52 change only this README.
+
 Outside CI, `make range` took about 16 minutes with RANGE_JOBS=4 and
 `make yield` about 38 minutes with YIELD_JOBS=4, run side by side on the
 design of b1e147d after its CI run, and `make mismatch` about 9 minutes.
