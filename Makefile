@@ -132,7 +132,8 @@ yield: layout
 #
 # A locked row missed at a grid condition makes signoff sim exit 1, so its
 # status is ignored. The table fails instead on any run that printed no figures.
-RANGE_CORNERS := ss_wcs,ss_bcs,tt_wcs,tt_bcs,ff_wcs,ff_bcs
+# The corners are studies/grid.toml's, read only when the target runs.
+RANGE_CORNERS  = $(shell $(PYTHON) -m lovresidue.range_table corners)
 RANGE_JOBS    ?= 4
 RANGE_OUT     ?= build/range
 range: decks layout

@@ -140,20 +140,27 @@ def read_trace(path):
 
 def worse_start(sndrs):
     """Name and SNDR of the start that calibrated to the lower SNDR."""
-    if not sndrs:
-        raise MeasureError("there is no start to take the worse of")
-    names = list(sndrs)
-    (values,) = measure._vectors([sndrs[name] for name in names], least=1)
-    worse = int(np.argmin(values))
-    return names[worse], float(values[worse])
+    return measure.worst_case(sndrs, lowest=True)
+
+
+def build_model(folder, parameters):
+    """The Verilator binary of the model with these parameters, built in folder/verilator."""
+    build_folder = folder / "verilator"
+    build_folder.mkdir(parents=True, exist_ok=True)
+    model.write_parameters(parameters, build_folder)
+    return build(build_folder)
+
+
+def print_block_figures(parameters, found):
+    print(f"model_gain = {parameters.gain:.6g}")
+    print(f"model_noise_uvrms = {found['noise']:.6g}")
+    for k, offset in enumerate(found["subadc"], 1):
+        print(f"model_offset{k}_mv = {offset:.6g}")
 
 
 def sample_offsets_run(folder, parameters, found):
     """Both starts on the sample's own thresholds, without the offset pattern."""
-    build_folder = folder / "verilator"
-    build_folder.mkdir(parents=True, exist_ok=True)
-    model.write_parameters(parameters, build_folder)
-    binary = build(build_folder)
+    binary = build_model(folder, parameters)
 
     ideal = 1 / parameters.gain
     sndrs, traces = {}, {}
@@ -162,10 +169,7 @@ def sample_offsets_run(folder, parameters, found):
         _, blocks, traces[name] = simulate(binary, folder / name, CONVERSIONS, (1 + error) * ideal, False)
         sndrs[name] = blocks[-1]
 
-    print(f"model_gain = {parameters.gain:.6g}")
-    print(f"model_noise_uvrms = {found['noise']:.6g}")
-    for k, offset in enumerate(found["subadc"], 1):
-        print(f"model_offset{k}_mv = {offset:.6g}")
+    print_block_figures(parameters, found)
     for name, sndr in sndrs.items():
         print(f"{name}_sndr_db = {sndr:.6g}")
         print(f"{name}_locked = {traces[name][-1, 3]:.0f}")
@@ -189,11 +193,7 @@ def main(argv):
     if options.sample_offsets:
         return sample_offsets_run(folder, parameters, found)
 
-    patterned = parameters.with_offset_pattern()
-    build_folder = folder / "verilator"
-    build_folder.mkdir(parents=True, exist_ok=True)
-    model.write_parameters(patterned, build_folder)
-    binary = build(build_folder)
+    binary = build_model(folder, parameters.with_offset_pattern())
 
     ideal = 1 / parameters.gain
     runs = {f"start_{'up' if error > 0 else 'down'}": (CONVERSIONS, (1 + error) * ideal, False) for error in START_ERRORS}
@@ -203,10 +203,7 @@ def main(argv):
     results = {name: simulate(binary, folder / name, *settings) for name, settings in runs.items()}
     oracles = {name: read_oracle(folder / name, CONVERSIONS) for name in ("start_up", "start_down", *LEVEL_CASES)}
 
-    print(f"model_gain = {parameters.gain:.6g}")
-    print(f"model_noise_uvrms = {found['noise']:.6g}")
-    for k, offset in enumerate(found["subadc"], 1):
-        print(f"model_offset{k}_mv = {offset:.6g}")
+    print_block_figures(parameters, found)
 
     # Blocks start every 2^21 conversions, so the conversions taken to come
     # within 1 dB of the oracle are known to that resolution.

@@ -210,13 +210,13 @@ def _start_after(starts, outside):
     return float(starts[outside[-1] + 1])
 
 
-def worst_case(figures):
-    """Name and value of the largest of named figures."""
+def worst_case(figures, lowest=False):
+    """Name and value of the largest of named figures, or the smallest with lowest."""
     if not figures:
         raise MeasureError("there is no figure to take the worst of")
     names = list(figures)
     (values,) = _vectors([figures[name] for name in names], least=1)
-    worst = int(np.argmax(values))
+    worst = int(np.argmin(values) if lowest else np.argmax(values))
     return names[worst], float(values[worst])
 
 

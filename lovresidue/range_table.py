@@ -293,6 +293,7 @@ def budget_cells(lines):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lovresidue.range_table")
     commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("corners", help="print the grid's corners, with commas between them")
     worst = commands.add_parser("worst", help="print the sim arguments of the worst-compression condition")
     worst.add_argument("run")
     table = commands.add_parser("table", help="print the grid table and the budgets")
@@ -302,6 +303,9 @@ def main(argv):
     options = parser.parse_args(argv)
 
     try:
+        if options.command == "corners":
+            print(",".join(grid_corners()))
+            return 0
         rows = grid_rows(options.run, grid_corners())
         if options.command == "worst":
             print(worst_compression_arguments(extremes(rows)["most_compression"]))

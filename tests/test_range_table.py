@@ -196,6 +196,11 @@ def test_worst_compression_arguments(rows):
 # command line
 # ------------------------------------------------------------------
 
+def test_corners_prints_the_grid_files_corners(capsys):
+    assert range_table.main(["corners"]) == 0
+    assert capsys.readouterr().out.strip() == "ss_wcs,ss_bcs,tt_wcs,tt_bcs,ff_wcs,ff_bcs"
+
+
 def test_worst_prints_the_sim_arguments(grid, capsys):
     assert range_table.main(["worst", str(grid)]) == 0
     assert capsys.readouterr().out.strip() == "--corner ff_bcs --at vdd=1.08 --at temp=85"
