@@ -14,29 +14,29 @@ CORNER  ?= typ
 # main job: the whole stage converting a sine at typical
 all: sine
 
-sine: decks layout
+sine: decks netlists
 	$(SIGNOFF) sim signoff/lovresidue.toml sine --corner $(CORNER) --out build/sim/sine
 
 # one bench at one corner, as in: make bench BENCH=settling CORNER=slow_hot
-bench: decks layout
+bench: decks netlists
 	$(SIGNOFF) sim signoff/lovresidue.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 # charge-domain transfer of DAC, amplifier and load, as in: make transfer CORNER=slow_cold
-transfer: layout
+transfer: netlists
 	$(SIGNOFF) sim signoff/lovresidue.toml transfer --corner $(CORNER) --out build/sim/transfer-$(CORNER)
 
 # model with the calibration logic, as in: make calibration CORNER=fast_hot
-calibration: layout
+calibration: netlists
 	$(SIGNOFF) sim signoff/lovresidue.toml calibration --corner $(CORNER) --out build/sim/calibration
 
 # 2^20-point calibrated spectrum and the code density of a slow ramp on
 # the model, beyond the CI budget
-records: layout
+records: netlists
 	$(SIGNOFF) sim studies/records.toml records --corner $(CORNER) --out build/records
 
 # calibrated, oracle and frozen SNDR against input level on the model
 # with the logic, beyond the CI budget
-levels: layout
+levels: netlists
 	$(SIGNOFF) sim studies/levels.toml levels --corner $(CORNER) --out build/levels
 	$(PYTHON) -m lovresidue.plots levels build/levels/spec/levels/$(CORNER) "model with logic, $(CORNER)"
 
@@ -70,15 +70,27 @@ signoff: decks
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: layout check signoff
+test: netlists check signoff
 
-# residue amplifier layout, rebuilt every time because a fault copy
-# patches the script
+# drawn cells, rebuilt every time because the layout faults patch their
+# scripts
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_CELLS  := resamp comparator ladder cdac
 
-.PHONY: layout
+.PHONY: layout netlists
 layout:
-	$(LAYOUT_PYTHON) layout/resamp.py build/layout/resamp.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "$(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds"; \
+	  $(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; \
+	done
+
+# the drawn cells' netlists that the benches simulate, from signoff's
+# Magic extraction with the fingers of each transistor joined
+netlists: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "$(PYTHON) layout/extract.py $$cell"; \
+	  $(PYTHON) layout/extract.py $$cell || exit 1; \
+	done
 
 # datasheet figures from named run folders, by default those of make bench
 # BENCH=stage (typ), make calibration and make records at PLOT_CORNER
@@ -87,7 +99,9 @@ STAGE_RUN       ?= build/sim/stage/spec/stage/typ
 CALIBRATION_RUN ?= build/sim/calibration/spec/calibration/$(PLOT_CORNER)
 RECORDS_RUN     ?= build/records/spec/records/$(PLOT_CORNER)
 plots:
-	$(LAYOUT_PYTHON) layout/resamp.py build/layout/resamp.gds doc/figures/resamp_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; \
+	done
 	$(PYTHON) -m lovresidue.plots transfer $(STAGE_RUN)/stage.txt 1.2 "stage ramp, extracted amplifier, typ"
 	$(PYTHON) -m lovresidue.plots calibration $(CALIBRATION_RUN) "model with logic, $(PLOT_CORNER)"
 	$(PYTHON) -m lovresidue.plots records $(RECORDS_RUN) "model, $(PLOT_CORNER)"
@@ -101,16 +115,16 @@ lengths: decks
 # each block's shortest bench at the crossings of process, supply,
 # temperature and passives that the locked corners leave out
 CROSSINGS := slow_cold_fastpass,fast_hot_low,fast_cold_high,typ_slowpass,typ_fastpass
-crossed: decks layout
+crossed: decks netlists
 	$(SIGNOFF) sim studies/crossed.toml stress transfer startup noise settling comparator --samples 0 -j 4 --corner $(CROSSINGS) --out build/crossed
 
 # sampler stress bench beside the stage ramp that holds its row, at CORNER
-stress: decks layout
+stress: decks netlists
 	$(SIGNOFF) sim studies/stress.toml stress stage -j 2 --corner $(CORNER) --out build/stress-$(CORNER)
 
 # DAC, amplifier and load over 30 fixed-seed mismatch samples at typical,
 # with the bias current's spread
-mismatch: layout
+mismatch: netlists
 	$(SIGNOFF) sim studies/mismatch.toml transfer --samples 30 -j 4 --corner typ --out build/mismatch
 
 # calibrated SNDR over the same 30 seeds, each sample on its own comparator
@@ -121,7 +135,7 @@ YIELD_CORNER  ?= ss_wcs
 YIELD_AT      ?= vdd=1.32 temp=-40
 YIELD_JOBS    ?= 4
 YIELD_OUT     ?= build/yield
-yield: layout
+yield: netlists
 	$(SIGNOFF) sim studies/yield.toml calibration_yield --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --corner typ --out $(YIELD_OUT)/typ
 	$(SIGNOFF) sim studies/yield.toml calibration_yield --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --corner $(YIELD_CORNER) $(addprefix --at ,$(YIELD_AT)) --out $(YIELD_OUT)/worst
 	$(PYTHON) -m lovresidue.yield_report --samples $(YIELD_SAMPLES) $(YIELD_OUT)/typ $(YIELD_OUT)/worst
@@ -136,7 +150,7 @@ yield: layout
 RANGE_CORNERS  = $(shell $(PYTHON) -m lovresidue.range_table corners)
 RANGE_JOBS    ?= 4
 RANGE_OUT     ?= build/range
-range: decks layout
+range: decks netlists
 	mkdir -p $(RANGE_OUT)
 	-$(SIGNOFF) sim studies/grid.toml transfer comparator --samples 0 -j $(RANGE_JOBS) --corner $(RANGE_CORNERS) --at vdd=1.08,1.32 --at temp=-40,85 --out $(RANGE_OUT)/grid
 	$(PYTHON) -m lovresidue.range_table worst $(RANGE_OUT)/grid > $(RANGE_OUT)/worst.args

@@ -62,29 +62,30 @@ xcn5 topn bn5 cap_cmim w=14.075u l=14.075u
 xcn6 topn bn6 cap_cmim w=14.075u l=14.075u
 xcn7 topn bn7 cap_cmim w=14.075u l=14.075u
 
-xup1 bp1 flip  vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xup1 bp1 flip  vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xdp1 bp1 flip  vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
-xun1 bn1 flipb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xun1 bn1 flipb vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xdn1 bn1 flipb vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
 
-xup2 bp2 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xup3 bp3 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xup4 bp4 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xup2 bp2 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xup3 bp3 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xup4 bp4 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xdp5 bp5 vdd vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
 xdp6 bp6 vdd vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
 xdp7 bp7 vdd vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
 xdn2 bn2 vdd vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
 xdn3 bn3 vdd vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
 xdn4 bn4 vdd vrefn vss   sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
-xun5 bn5 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xun6 bn6 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xun7 bn7 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xun5 bn5 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xun6 bn6 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xun7 bn7 vss vrefp vrefp sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
-* top-plate switches and wire, as in the cdac
+* top-plate switches as in the cdac, and its extracted top-plate wiring
 xtsp topp phi1eb vcma vcma sg13_lv_pmos w=100u l=0.13u ng=40 as=19.75p ad=19p ps=120.8u pd=115.2u
 xtsn topn phi1eb vcma vcma sg13_lv_pmos w=100u l=0.13u ng=40 as=19.75p ad=19p ps=120.8u pd=115.2u
-cwirep topp vss 40f
-cwiren topn vss 40f
+cwirep topp vss 28f
+cwiren topn vss 28f
+cwirex topp topn 15f
 
 * ------------------------------------------------------------------
 * amplifier and next stage

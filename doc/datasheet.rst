@@ -186,25 +186,27 @@ the reason for every size beside the device.
        phases that sequence plate grounding, gate discharge and boost
        release; 31 to 47 ohm per side over the corners
    * - cdac
-     - seven 300 fF cap_cmim units per side, PMOS 12 um and NMOS 10 um
-       drivers gated by phi2, 100 um PMOS top-plate switches, 10 pF
-       decoupling per reference
+     - seven 300 fF cap_cmim units per side, PMOS 12 um (six fingers) and
+       NMOS 10 um drivers gated by phi2, 100 um PMOS top-plate switches,
+       10 pF decoupling per reference
    * - ladder
-     - seven 500 ohm rppd segments (3.5 kohm), 2 pF on each tap; the
-       sub-ADC has two, one for the plates that track inp and one for
-       those that track inn
+     - two ladders of seven 500 ohm rppd segments (3.5 kohm), 2 pF on each
+       tap, one for the plates that track inp and one for those that track
+       inn, in one cell because their segments are drawn interleaved
    * - comparator
      - two 100 fF front-end capacitors, 6/10 um track switches, 48/40 um
        tap switches in wells tied to their own tap (the NMOS in an isolated
        p-well) with equal dummies on the taps, 1/2 um top-plate switches,
-       one StrongARM pair of 2 um / 0.5 um, a phi2 buffer whose pin stage
+       a StrongARM latch with a 10 um tail, an input pair of two 1 um /
+       0.5 um units a side and cross-coupled units of 1.5 um / 0.25 um
+       (NMOS) and 1.5 um / 0.13 um (PMOS), a phi2 buffer whose pin stage
        is 4/8 um
    * - clockgen
      - kit cells: non-overlapping phases, phi1e lead, clkc 0.9 ns after
        phi2 (two delay cells), seven flip-flops
    * - resamp
      - 150 um / 0.15 um NMOS pair, split tails of 576 um / 0.3 um a side
-       (0.96 mA each at typical), 451 ohm rppd loads, 176 ohm rppd
+       (0.96 mA each at typical), 451 ohm rppd loads, 185 ohm rppd
        degeneration, constant-gm bias with 2 um mirrors, a 4 um core and a
        cascode on XN2, a bias resistor that is 80% rsil, start-up that
        senses vcma, vcma replica with 2.4 pF
@@ -1403,9 +1405,51 @@ failed operating point does, and the search took its sign, so comparator
 11. Layout, power and area
 ==========================
 
+Four leaves are drawn, each by a short script in layout/ that places the
+kit's PCells (and, for the cdac, the kit's own standard-cell layouts) one
+at a time (``make layout``). The view that the stage's figures use for
+each leaf is listed below.
+
+.. list-table:: Views of the leaves in the stage benches
+   :header-rows: 1
+
+   * - Leaf
+     - View
+     - Sign-off of the drawn cell
+   * - sampler
+     - schematic
+     - not drawn
+   * - comparator
+     - extracted
+     - signoff/comparator.toml (LVS by the stand-in of Section 11.2)
+   * - ladder
+     - extracted
+     - signoff/ladder.toml
+   * - cdac
+     - extracted
+     - signoff/cdac.toml
+   * - resamp
+     - extracted
+     - signoff/resamp.toml
+   * - clockgen
+     - schematic
+     - not drawn
+
+The extracted view is signoff's Magic extraction of the layout with
+capacitance only, with each transistor's fingers joined into one device of
+the kit's multi-finger form (``make netlists``, layout/extract.py). The
+kit's MOS model reads up to a third more gate capacitance from the same
+gate written as one-finger devices, which moved the stage gain by about 5
+points and tripled the simulation time (doc/failures.rst 5.22). Every
+extracted capacitor is kept, and each configuration names that netlist as
+the cell's extracted view, which the command checks against the schematic
+and against its own extraction's capacitance.
+
+11.1 Residue amplifier
+----------------------
+
 The residue amplifier, its bias, start-up and vcma replica are drawn by
-layout/resamp.py from the kit's PCells (``make layout``). The cell is shown
-below.
+layout/resamp.py. The cell is shown below.
 
 .. image:: figures/resamp_layout.png
 
@@ -1425,7 +1469,7 @@ and outn sides, D a dummy.
      - two parallel 1 um x 3.2 um rppd segments per side, D A B B A D,
        dummies tied to vss
    * - degeneration XRS
-     - one 2 um x 1.085 um rppd across the centre line
+     - one 2 um x 1.16 um rppd across the centre line
    * - bias and replica resistors XRB, XRV
      - one row, D V B V V B V D, so that both centroids coincide
    * - bias devices
@@ -1443,6 +1487,129 @@ The extracted wiring adds 786 fF in all (capacitance-only
 extraction of the signoff run on signoff/resamp.toml). The cell grew from
 6802 um2 with the long bias devices (the PMOS row alone is about 120 um
 long) and the wider tails.
+
+11.2 Comparator
+---------------
+
+The comparator is drawn by layout/comparator.py and shown below. The sub-ADC
+places six of them side by side.
+
+.. image:: figures/comparator_layout.png
+
+Its arrangement is listed below. A and B are the topp and topn sides of
+the latch, D a dummy.
+
+.. list-table:: comparator layout
+   :header-rows: 1
+
+   * - Item
+     - Arrangement
+   * - input pair Xm1a, Xm1b, Xm2a, Xm2b
+     - one row about the tail, D A B B A D
+   * - cross-coupled pairs Xm3 to Xm6
+     - unit columns of shared gate poly, B A A B with end dummies and a
+       dummy column at the centre, the reverse of the input pair's order,
+       so that the offsets that the end dummies leave in each row cancel
+   * - latch wiring
+     - each pair's tracks (topp and topn, xa and xb, oa and ob) between
+       vss shields, clkc between the two plate tracks, oa and ob crossing
+       once over the centre dummy
+   * - front end
+     - capacitors, track, tap and top-plate switches, the tap-switch wells
+       and their dummies mirrored about the vertical centre line, phase
+       buffers on the centre line
+   * - tap switches
+     - the NMOS and its dummy in an isolated p-well (isolbox, 13.6 x
+       10.92 um) tied to its tap, the PMOS in an n-well tied to its tap
+   * - area
+     - 1954 um2 (bounding box), 192 fF of extracted wiring
+
+The command's LVS does not read the kit's isolbox in a schematic, so the
+comparator's LVS item stands in signoff/pending with a reason that starts
+with 'tool:'. ``make netlists`` stands in for it: signoff's Magic and
+netgen match the drawing against the schematic without its two wells,
+and layout/extract.py puts the wells back at their schematic size, which
+is the size that the kit's KLayout deck reads from the layout. The
+comparator's layout fault is judged by that match.
+
+11.3 Ladder
+-----------
+
+The sub-ADC's two reference ladders are one cell, drawn by
+layout/ladder.py and shown below.
+
+.. image:: figures/ladder_layout.png
+
+Its arrangement is listed below. p and n are the segments of the ladder
+for the inp plates and of the one for the inn plates.
+
+.. list-table:: ladder layout
+   :header-rows: 1
+
+   * - Item
+     - Arrangement
+   * - segments Xrp1 to Xrp7 and Xrn1 to Xrn7
+     - one row, D p1 n1 p2 n2 ... p7 n7 D, so that both ladders see the
+       same gradient and its bow cancels in tap k of ladder p less tap 7-k
+       of ladder n
+   * - segment wiring
+     - every segment lands one head on a near track and the other on a
+       far track through the same vias, riser and half-jumper, so every
+       segment carries the same series metal; the reference ends use the
+       same half-jumper
+   * - tap decoupling Xcp1 to Xcp6, Xcn1 to Xcn6
+     - six 2 pF cap_cmim above the row and six below, each beside its
+       tap's fan-out, bottom plates on one vss sheet
+   * - guard and taps
+     - ptap ring around the row
+   * - area
+     - 24759 um2 (bounding box), 229 fF of extracted wiring
+
+11.4 DAC
+--------
+
+The capacitor DAC with its drivers, top-plate switches and reference
+decoupling is drawn by layout/cdac.py and shown below.
+
+.. image:: figures/cdac_layout.png
+
+Its arrangement is listed below. Place 0 is the centre of the unit row,
+and places run from -7 to +7.
+
+.. list-table:: cdac layout
+   :header-rows: 1
+
+   * - Item
+     - Arrangement
+   * - units Xcup1 to Xcup7 and Xcun1 to Xcun7
+     - one row of 15 places at a 15.875 um pitch; element k's topp unit
+       at place +1, -2, -3, -4, -5, +6, +7 (k = 1 to 7) and its topn unit
+       at the mirror place, so each element and each side share the row's
+       centre; the centre place is a dummy
+   * - dummies
+     - a row of 17 units above and one below, and one at each end, each
+       with both plates on vss
+   * - top plates
+     - topp and topn buses as mirror images on TopMetal1 between the unit
+       row and the dummy rows, 252.7 um each, ending at their top-plate
+       switches; no bottom-plate or driver wire crosses them
+   * - bottom plates and drivers
+     - each bottom plate on its own Metal4 track under the row to its
+       drivers at the left end, in rows of kit standard cells beside the
+       PMOS and NMOS switches
+   * - reference decoupling Xdecp1, Xdecp2, Xdecn1, Xdecn2
+     - four 57.7 um cap_cmim below the array
+   * - area
+     - 38973 um2 (bounding box), 950 fF of extracted wiring
+
+Each extracted top plate carries about 70 fF of wiring: 28 fF to ground,
+15 fF to the other top plate, 13 fF to vcma, 1.4 fF to phi1eb and 1.4 to
+1.6 fF to each of its own bottom plates, the same on both sides within
+0.5 fF (extracted netlist of make netlists). Before the DAC was drawn the
+schematic estimated 40 fF per plate to ground.
+
+11.5 Logic and power
+--------------------
 
 The calibration logic goes through the kit's stock OpenROAD flow
 (flow/run.sh) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)

@@ -121,6 +121,14 @@ schematic block runs at the corner named.
    finger width is now a multiple of 5 nm (a 6.82 um pair finger failed in
    the same way).
 
+1.18 Gain off centre once every leaf was drawn
+   With the comparator, ladder and DAC drawn and every extracted transistor
+   simulated as one multi-finger device (5.22), the transfer bench read
+   +7.70% at the range configuration's high-gain corner, -3.26% at its
+   low-gain corner and 1.486% of compression at its compression corner,
+   against 1.5%. XRS went from 1.085 um to 1.16 um, which reads +5.31%,
+   -5.11% and 1.371% there.
+
 2. Bench environment
 ====================
 
@@ -232,6 +240,35 @@ schematic block runs at the corner named.
    comparator) and drives one inverter, and a third stage makes phi2b, so
    phi2 falls 431 ps after clk and the row reads 0.006 mV.
 
+3.11 Drawn latch too slow for the DAC's start
+   The DAC may start 2.5 ns after phi2, and clkc follows phi2 by up to
+   1.4 ns (slow_hot) and the element driver takes 0.28 ns, which leaves
+   0.82 ns from clkc to a decision 1 mV either side of the trip. The
+   schematic latch took 0.92 ns at slow_cold and the drawn one 1.14 ns,
+   with about 6 fF of wiring and shields on each latch node. The tail went
+   from 2 um to 10 um (ten 1 um fingers), the cross-coupled NMOS units
+   from 0.75 um / 0.2 um to 1.5 um / 0.25 um (at ss and -40 C the 0.2 um
+   gate's threshold is higher and it carries less current per um), the
+   PMOS units to 1.5 um / 0.13 um, the reset devices to 0.3 um and the
+   output inverters to 0.5/1.5 um, and the latch rows moved closer. The
+   extracted cell takes 0.75 ns at slow_cold and 0.72 ns at slow_hot, the
+   kickback's common-mode step on the plates fell from 33 to 29 mV at
+   slow_cold, and the offset sigma over 30 schematic samples at typical
+   went from 7.10 to 6.95 mV.
+
+3.12 Tail strips beside the pair's drains
+   A tail of two 3.5 um fingers ran its vss strips beside the inner input
+   units' xb drains and read +3.9 mV of nominal offset at slow_hot. The
+   tail has ten 1 um fingers at the pair's height. A tail of four fingers
+   put its middle gate contact on a vss source strip and shorted clkc to
+   vss, so the count is 2 modulo 4 and the middle strip is a drain.
+
+3.13 oa and ob crossing on Metal1
+   The Metal1 piece of the oa and ob crossing beside the PMOS row added
+   0.05 fF to vdd on one net and moved the trip 0.4 mV. Both crossings are
+   on Metal3 and Metal4, at x = +/-0.9 um so that their via stacks do not
+   meet.
+
 4. Benches
 ==========
 
@@ -289,6 +326,20 @@ schematic block runs at the corner named.
    0.26 mV, the model's thresholds and every calibration figure were the
    same, and CI took 33.8 minutes and 190.9 CPU minutes.
 
+4.7 Ladder error read where no comparator decides
+   The first tap bench read each tap's error at clkc for full-scale inputs
+   of both signs, where every plate of one ladder steps the same way:
+   7.3 to 7.9 mV, fifteen times a 0.5 mV limit, at every corner. No
+   comparator is near its trip there, so those errors decide nothing. The
+   bench now puts the input on each comparator's threshold in turn and
+   reads that comparator's tap pair against the settled ladder (1.16 to
+   1.88 mV), and the row's limit counts the pair, not one tap.
+
+4.8 Element error read on the next stage's kick
+   The element bench first took its settled value at the end of phi2 and
+   read the next stage's early-edge kick as 0.61 mV of error. It reads the
+   settled value 1 ns before phi2 falls.
+
 5. Layout
 =========
 
@@ -336,6 +387,88 @@ schematic block runs at the corner named.
    put two vbc columns on one x, the script stopped, and the start-up
    fault's build failed in CI. A shift of 1.5 um clears the columns with
    and without the start-up devices (1.2 to 2.4 um do).
+
+5.10 Unit centres off the grid (cdac)
+   The first unit pitch put the unit centres at 7.0375 um. Vias came out
+   0.185 um (V1.a, V2.a, TV1.a), the MIM left slivers (MIM.c), and the
+   flipped standard-cell rows met 2.5 nm apart (pSD.d1, CntB.a1). Every
+   base coordinate is on the 5 nm grid, and via arrays snap their corners.
+
+5.11 Metal2 steps at wire corners (cdac)
+   Pads and wires of different widths met at L corners and left 0.015 um
+   steps and 0.13 um notches (M2.a, M2.b). Corners are drawn with square
+   ends and equal widths.
+
+5.12 Stacked vias at 0.6 um pitch (cdac)
+   The 0.4 um middle pads of neighbouring stacks left 0.2 um gaps (M3.b,
+   M4.b). Stacks of several cuts have solid metal over the whole array.
+
+5.13 vrefn on the tap stack (cdac)
+   A ptap's Metal1 to Metal4 stack sat on the vrefn Metal3 column, and LVS
+   found vrefn shorted to vss. The column moved off the tap.
+
+5.14 Buried layer of the well tap (cdac)
+   The ntap1 PCell draws nBuLay, which sat 1.96 um from the standard cells'
+   NWell against 2.2 and 3.2 um (NBL.c, NBL.d). The tap column moved 1.3 um.
+
+5.15 Centre dummy without a way to vss (cdac)
+   The top-plate buses above and below the row leave no room to take the
+   centre dummy's TopMetal1 out. Its MIM is 1.7 um shorter at both ends,
+   TopVia1 rows tie its plates inside its own footprint, and a Metal4 track
+   joins it to the ring.
+
+5.16 Driver fingers too long for the standard-cell rows (cdac)
+   The up switches' 3 um fingers and their gate bar did not fit the 3.78 um
+   pitch of the standard-cell rows beside them. They have six 2 um fingers
+   instead of four of 3 um, with the same width.
+
+5.17 clkc beside one plate track (comparator)
+   The first drawing coupled 1.33 fF from clkc into topn against 0.08 fF
+   into topp, and 1.6 fF from the tail into xb, which read -9.6 mV of
+   nominal offset at typical. Each pair's tracks now run between vss
+   shields, clkc runs between the two plate tracks, and the pair units face
+   each other across their shared source.
+
+5.18 Outer units beside the dummies (comparator)
+   With A B B A in every row, the outer units carried about 0.3 fF more on
+   xa or oa than the inner ones on xb or ob, and the latch reads about
+   10 mV per fF on those nodes. The extracted trip was -2.8 mV with A B B A
+   in every row and +6.3 mV with B A A B. The cross-coupled rows are drawn
+   B A A B with a centre dummy below the A B B A input pair, so the two
+   orders cancel, and the trip is within 1.2 mV at every corner.
+
+5.19 Crossovers next to a vss stub (comparator)
+   A Metal1 crossover of xa and xb sat 0.3 um from a vss stub with clkc on
+   Metal4 above it, which added about 0.2 fF to xa. Only oa and ob cross,
+   over the centre dummy, and clkc moved to the latch ends.
+
+5.20 Isolated wells (comparator)
+   The nBuLay must enclose the actives of an isolated well by 1.24 um and
+   stay 0.39 um from other NWell (nmosi.b, nmosi.c), and NBL.c and NBL.d
+   flagged the isolbox against the latch's well until its ring was
+   strapped to vdd, because those rules follow connectivity. The actives
+   sit 0.65 um inside the isolbox.
+
+5.21 Shorts and opens found by LVS (comparator)
+   A tall Metal2 pad on an inverter drain touched the vcma track, and the
+   isolated tap switches' drains had no via onto the botp lane. The pad
+   moved and the vias were added.
+
+5.22 Extracted transistors one finger at a time
+   signoff's Magic extraction writes every finger as a device of its own
+   (w = the finger width, ng = 1, pre_layout = 0). The kit's MOS model is
+   written for the whole device with its ng, and for the same gate split
+   into one-finger devices it reads 218 fF of gate capacitance against
+   161 fF for the amplifier's 150 um pair at 85 C (one-finger and joined
+   forms of the same extracted device, ngspice .ac), so the top plates
+   carried more load than the drawing has. With the amplifier, comparator,
+   ladder and DAC in that form the stage bench took 18.0 minutes at typical
+   against 8.2 with the fingers joined, and the transfer bench read -8.18%
+   against -3.26% at the range configuration's low-gain corner.
+   layout/extract.py joins the fingers that share all four nets and length
+   (widths, ng, junction areas and perimeters summed on their own
+   terminals) and keeps every extracted capacitor, and the configurations
+   name that netlist as each drawn cell's extracted view.
 
 6. Sampler
 ==========

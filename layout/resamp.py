@@ -2,15 +2,12 @@
 # resamp.py     layout of the residue amplifier and its bias
 # ------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
-KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
-sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+from kit import GAP, PITCH, Mos, Resistor, box, finish, hwire, label, place, start, tap, via, vwire  # noqa: E402
 
 # ------------------------------------------------------------------
 # device sizes (um), one unit of each matched group
@@ -20,7 +17,7 @@ PAIR_W,  PAIR_L,  PAIR_NG  = 75,    0.15,  10   # XM1A/B, XM2A/B
 TAIL_W,  TAIL_L,  TAIL_NG  = 288,   0.3,   36   # XM3A/B, XM4A/B
 DUMMY_NG                   = 2
 LOAD_W,  LOAD_L            = 1,     3.2         # XRL1A/B, XRL2A/B
-DEGEN_W, DEGEN_L           = 2,     1.085       # XRS
+DEGEN_W, DEGEN_L           = 2,     1.16        # XRS
 BIAS_W                     = 1                  # XRBA/B, XRVA..D
 RB_L,    RV_L              = 1.455, 1.625
 RSIL_W,  RSIL_L            = 0.5,   27.37       # XRB2A..H
@@ -65,146 +62,7 @@ BIAS_NETS = {
 # bias channel, top track first
 CHANNEL = ["gp", "vbc", "su", "vbn", "vcma", "dn2", "rb", "rbs", "rv", "vss"]
 
-# ------------------------------------------------------------------
-# layers and rules
-# ------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METAL = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
-CUT = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
-
-WIRE  = 0.3       # every routing wire
-PITCH = 0.6       # between parallel tracks
-GAP   = 1.0       # between matched units
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("resamp")
-
-
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
-def box(layer, x1, y1, x2, y2):
-    index = layout.layer(*LAYERS[layer]) if isinstance(layer, str) else layout.layer(*layer)
-    top.shapes(index).insert(pya.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
-
-
-def hwire(metal, x1, x2, y, width=WIRE):
-    box(METAL[metal], x1, y - width / 2, x2, y + width / 2)
-
-
-def vwire(metal, x, y1, y2, width=WIRE):
-    box(METAL[metal], x - width / 2, y1, x + width / 2, y2)
-
-
-def via(x, y, lower, upper):
-    """Stacked vias from Metal lower to Metal upper, with pads that meet the area rule."""
-    for metal in range(lower, upper + 1):
-        half = 0.145 if metal in (lower, upper) else 0.2
-        box(METAL[metal], x - half, y - half, x + half, y + half)
-    for metal in range(lower, upper):
-        box(CUT[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def label(metal, x, y, name):
-    box(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layout.layer(*TEXT[metal])).insert(pya.Text(name, grid(x), grid(y)))
-
-
-def place(kind, params, x, y, rotation=0):
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, grid(x), grid(y))))
-    return Placed(cell, pya.Trans(rotation, False, grid(x), grid(y)))
-
-
-class Placed:
-    """A PCell instance with its shapes in top-cell um."""
-
-    def __init__(self, cell, trans):
-        self.cell, self.trans = cell, trans
-
-    def boxes(self, layer):
-        found = set()
-        shapes = self.cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))
-        while not shapes.at_end():
-            if not shapes.shape().is_text():
-                item = shapes.shape().bbox().transformed(shapes.trans()).transformed(self.trans)
-                found.add((item.left / 1000, item.bottom / 1000, item.right / 1000, item.top / 1000))
-            shapes.next()
-        return sorted(found)
-
-    def bbox(self, layer="Activ"):
-        items = self.boxes(layer)
-        return (min(b[0] for b in items), min(b[1] for b in items), max(b[2] for b in items), max(b[3] for b in items))
-
-
-# ------------------------------------------------------------------
-# transistors
-# ------------------------------------------------------------------
-
-class Mos(Placed):
-    def __init__(self, kind, w, l, ng, x, y):
-        placed = place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
-        super().__init__(placed.cell, placed.trans)
-        self.active = self.bbox("Activ")
-        self.fingers = self.boxes("GatPoly")
-        self.strips = sorted({(round((b[0] + b[2]) / 2, 3)) for b in self.boxes("Metal1")})
-        self.bottom = min(b[1] for b in self.fingers)
-        self.top = max(b[3] for b in self.fingers)
-        self.left, self.right = self.active[0], self.active[2]
-
-    def gate_bar(self, side, reach_left=0.0, reach_right=0.0):
-        """Poly bar joining the fingers beyond one end, with contacts and a Metal1 bar; returns its centre y."""
-        x1 = min(b[0] for b in self.fingers) - reach_left
-        x2 = max(b[2] for b in self.fingers) + reach_right
-        y1, y2 = (self.bottom - 0.42, self.bottom) if side == "bottom" else (self.top, self.top + 0.42)
-        box("GatPoly", x1, y1, x2, y2)
-        centre = (y1 + y2) / 2
-        count = max(1, int((x2 - x1 - 0.3) / 0.5))
-        step = (x2 - x1 - 0.3) / count
-        for index in range(count + 1):
-            x = x1 + 0.15 + index * step
-            box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        box("Metal1", x1 + 0.02, centre - 0.13, x2 - 0.02, centre + 0.13)
-        return centre
-
-    def tie_gate(self, index, centre):
-        """Metal1 from a strip to the gate bar, for dummies."""
-        x = self.strips[index]
-        edge = self.active[3] - 0.1 if centre > self.active[3] else self.active[1] + 0.1
-        box("Metal1", x - 0.08, min(edge, centre), x + 0.08, max(edge, centre))
-        box("Metal1", x - 0.08, centre - 0.13, min(b[0] for b in self.fingers) + 0.1, centre + 0.13)
-
-    def strip_via(self, index, y, upper=2, tall=False):
-        x = self.strips[index]
-        box("Metal1", x - 0.125, y - 0.185, x + 0.125, y + 0.185)
-        if tall:
-            box("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-        via(x, y, 1, upper)
-        return x
-
-    def to_rail(self, indices, y):
-        """Metal1 from each strip straight to a tap row at y."""
-        for index in indices:
-            x = self.strips[index]
-            if y < self.active[1]:
-                box("Metal1", x - 0.08, y, x + 0.08, self.active[1] + 0.1)
-            else:
-                box("Metal1", x - 0.08, self.active[3] - 0.1, x + 0.08, y)
-
-
-def tap(kind, x1, y1, x2, y2):
-    return place(kind, {"w": f"{x2 - x1:.3f}u", "l": f"{y2 - y1:.3f}u"}, x1, y1)
+top = start("resamp")
 
 
 def unit_width(l, ng):
@@ -226,21 +84,6 @@ def matched_row(pattern, l, finger, ng, y):
 # ------------------------------------------------------------------
 # resistors
 # ------------------------------------------------------------------
-
-class Resistor(Placed):
-    def __init__(self, w, l, x, y, rotation=0, kind="rppd"):
-        placed = place(kind, {"w": f"{w}u", "l": f"{l}u", "b": "0"}, x, y, rotation)
-        super().__init__(placed.cell, placed.trans)
-        heads = self.boxes("Metal1")
-        if rotation == 0:
-            self.low, self.high = sorted(heads, key=lambda b: b[1])
-        else:
-            self.low, self.high = sorted(heads, key=lambda b: b[0])
-
-    @staticmethod
-    def centre(head):
-        return (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
-
 
 def resistor_row(count, w, l, y):
     pitch = w + GAP
@@ -581,14 +424,4 @@ label(4, TRACK_X + 0.5, track_y["gp"], "gp")
 # outputs
 # ------------------------------------------------------------------
 
-gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/resamp.gds")
-gds.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(gds))
-
-if len(sys.argv) > 2:
-    view = pya.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(KLAYOUT / "tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 660, 450)
+finish(sys.argv, "build/layout/resamp.gds")

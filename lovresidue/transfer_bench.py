@@ -137,8 +137,7 @@ vrn   vrefn_src 0 0.35
 rrn   vrefn_src vrefn 5
 
 * the sub-ADC's two ladders pull the references together as in the stage
-xladderp vrefp vrefn lp1 lp2 lp3 lp4 lp5 lp6 0 ladder
-xladdern vrefp vrefn ln1 ln2 ln3 ln4 ln5 ln6 0 ladder
+xladder vrefp vrefn lp1 lp2 lp3 lp4 lp5 lp6 ln1 ln2 ln3 ln4 ln5 ln6 0 ladder
 
 * ------------------------------------------------------------------
 * input, 25 ohm and pad per side

@@ -57,9 +57,9 @@ Xdbn tapb   phi2b  tapb tapb sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p 
 Xdbp tapb   phi2d  tapb tapb sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
 * isolated p-wells of the tap switches and dummies
-* 18 x 7 um estimated for 24 fingers in one row
-Xisoa tapa   vdd    vss  isolbox w=18u l=7u
-Xisob tapb   vdd    vss  isolbox w=18u l=7u
+* as drawn: 13.6 x 10.92 um around two rows of 12 fingers and the well tie
+Xisoa tapa   vdd    vss  isolbox w=13.6u l=10.92u
+Xisob tapb   vdd    vss  isolbox w=13.6u l=10.92u
 
 * sampling capacitors
 * 100 fF against about 15 fF of latch gate and switch keeps the attenuation near 0.85
@@ -79,35 +79,55 @@ Xsnp topn   phi1eb vcma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 * ------------------------------------------------------------------
 
 * tail
-Xmt  tail   clkc   vss  vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 10u, up from 2u, to pull xa and xb down sooner (0.09 ns at slow_cold); 4u more
+* would buy under 10 ps. Ten 1u fingers keep row P at the pair's height.
+Xmt  tail   clkc   vss  vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 
 * input pair
 * 1 um2 each, 5.5 mV sigma for the pair; a larger gate kicks the plates harder at clkc
-Xm1  xa     topp   tail vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-Xm2  xb     topn   tail vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* Each half is two 1u units drawn A B B A about the tail, so a and b are separate
+* instances with their own mismatch draws.
+Xm1a xa     topp   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm1b xa     topp   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2a xb     topn   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2b xb     topn   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled pairs
-* l=0.2u for matching
-Xm3  oa     ob     xa   vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xm4  ob     oa     xb   vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xm5  oa     ob     vdd  vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xm6  ob     oa     vdd  vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each device is two separate units, drawn B A A B (the reverse of the pair), so the
+* offsets that the two orders leave through their end dummies cancel.
+* NMOS l=0.25u (was 0.2u): at ss and -40 C the halo lifts the threshold of short
+* gates, and at a gate-source voltage of 0.5 V 0.25u carries 60% more current per um.
+* The gate area per side grows from 0.3 to 0.75 um2, so this pair's mismatch falls.
+Xm3a oa     ob     xa   vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm3b oa     ob     xa   vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm4a ob     oa     xb   vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm4b ob     oa     xb   vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* PMOS l=0.13u (was 0.2u) for more current per fF of gate. At 0.39 against 0.4 um2
+* per side its mismatch is unchanged.
+Xm5a oa     ob     vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm5b oa     ob     vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm6a ob     oa     vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm6b ob     oa     vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * reset, clkc low
-Xr1  oa     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr2  ob     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr3  xa     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr4  xb     clkc   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.3u (was 1u): the whole clkc low time is left to restore the nodes, and every um
+* of drain loads them while they regenerate
+Xr1  oa     clkc   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xr2  ob     clkc   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xr3  xa     clkc   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xr4  xb     clkc   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------
 * outputs
 * ------------------------------------------------------------------
 
 * topp above topn pulls oa low, so oa drives outn
-* weak pull-ups keep the switching point low, which hides the common-mode dip before regeneration
-Xon  outn   oa     vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xop  outn   oa     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpn  outp   ob     vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpp  outp   ob     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5u/1.5u (was 1u/1u): less gate on oa and ob and an earlier rising output. The
+* higher switching point lets the losing output rise to 0.18 V (fast_hot) in the
+* common-mode dip before regeneration; 0.3u/1.75u was 7 ps faster and reached 0.32 V.
+Xon  outn   oa     vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xop  outn   oa     vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xpn  outp   ob     vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpp  outp   ob     vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 .ends comparator

@@ -36,7 +36,7 @@ XRL1A vdd outp vss rppd w=1u l=3.2u b=0    $ half of the 451 ohm load, tau near 
 XRL1B vdd outp vss rppd w=1u l=3.2u b=0    $ half of XRL1
 XRL2A vdd outn vss rppd w=1u l=3.2u b=0    $ half of XRL2
 XRL2B vdd outn vss rppd w=1u l=3.2u b=0    $ half of XRL2
-XRS  sp   sn   vss rppd w=2u l=1.085u b=0  $ 176 ohm, centres the schematic gain at +0.4% at typ
+XRS  sp   sn   vss rppd w=2u l=1.16u b=0  $ about 185 ohm, centres the extracted stage gain over the range grid
 
 * ------------------------------------------------------------------
 * constant-gm bias

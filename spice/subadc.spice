@@ -11,8 +11,9 @@
 * comparator 7-k, whose step at phi2 is largest just where comparator k
 * decides. Its charge was still settling at clkc and pulled the outer
 * thresholds 4 to 5 mV towards zero at typical.
-xladderp vrefp vrefn tp1 tp2 tp3 tp4 tp5 tp6 vss ladder
-xladdern vrefp vrefn tn1 tn2 tn3 tn4 tn5 tn6 vss ladder
+* Both ladders are one cell and one instance, because the layout
+* interleaves their segments in one row.
+xladder vrefp vrefn tp1 tp2 tp3 tp4 tp5 tp6 tn1 tn2 tn3 tn4 tn5 tn6 vss ladder
 
 * comparator k compares against tap k minus tap 7-k, threshold (2k-7)/7
 x1 inp inn tp1 tn6 vcma phi1 phi1e phi2 clkc d1p d1n vdd vss comparator
