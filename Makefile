@@ -102,7 +102,7 @@ plots:
 	@for cell in $(LAYOUT_CELLS); do \
 	  $(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; \
 	done
-	$(PYTHON) -m lovresidue.plots transfer $(STAGE_RUN)/stage.txt 1.2 "stage ramp, extracted amplifier, typ"
+	$(PYTHON) -m lovresidue.plots transfer $(STAGE_RUN)/stage.txt 1.2 "stage ramp, drawn cells extracted, typ"
 	$(PYTHON) -m lovresidue.plots calibration $(CALIBRATION_RUN) "model with logic, $(PLOT_CORNER)"
 	$(PYTHON) -m lovresidue.plots records $(RECORDS_RUN) "model, $(PLOT_CORNER)"
 

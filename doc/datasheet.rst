@@ -219,14 +219,15 @@ cold end and down at the hot end (Section 10.1).
 ==============
 
 The stage's figures per corner are given below. They come from the
-clean-clone run of ``.ci/run`` at commit b1e147d, whose sign-off runs
-simulate the amplifier extracted from its layout and every other block as
-its schematic, with junction areas and estimated wire loads (the extracted
-column of the view table further down). The limits are the specification's.
+clean-clone run of ``.ci/run`` at commit 7d1b68a, whose sign-off runs
+simulate the amplifier, the comparator, the ladder and the DAC extracted
+from their layouts and the sampler and clock generator as schematics with
+junction areas (Section 11 gives the views). The limits are the
+specification's.
 The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis.
 
-.. list-table:: Stage figures (extracted amplifier, other blocks schematic)
+.. list-table:: Stage figures (drawn cells extracted, CI run at 7d1b68a)
    :header-rows: 1
 
    * - Figure
@@ -237,94 +238,94 @@ analysis.
      - fast_hot
    * - SNDR of a -1 dBFS, 18.75 MHz sine, rebuilt (dB)
      - at least 64
-     - 80.46
+     - 73.25
      -
      -
      -
    * - worst rebuilt ramp sample (12-bit LSB)
      - at most 4
-     - 1.12
-     - 1.78
-     - 1.47
-     - 0.78
+     - 1.23
+     - 1.81
+     - 1.63
+     - 0.77
    * - stage gain error against 2 (%)
      - +/-10
-     - -1.96
-     - -1.58
-     - -4.17
-     - -1.74
+     - -0.39
+     - -0.46
+     - -2.94
+     - 0.38
    * - deviation from the best-fit line at full residue (%)
      - at most 2
-     - 0.35
-     - 0.59
-     - 0.48
-     - 0.27
+     - 0.38
+     - 0.63
+     - 0.52
+     - 0.28
    * - largest residue of the ramp
      - at most 1
-     - 0.57
      - 0.58
-     - 0.55
-     - 0.57
+     - 0.59
+     - 0.56
+     - 0.58
    * - analog power, supply and references (mW)
      - at most 4.4
-     - 2.90
+     - 2.86
      -
      -
      -
    * - settling error 10 ns into phi2, worse order (mV)
      - at most 0.5
      -
-     - 0.006
-     - 0.039
+     - 0.019
+     - 0.029
      -
    * - input-referred noise, .noise estimate (uV rms)
      - at most 130
-     - 106.4
-     - 86.4
-     - 107.9
-     - 124.9
+     - 106.3
+     - 86.9
+     - 108.2
+     - 124.3
    * - bias current after start-up and kick, over forced
      - 0.98 to 1.02
      - 1.000
-     - 0.997
      - 0.998
+     - 0.999
      - 1.000
    * - cubic compression at full residue, transfer bench (%)
      - at most 1.5
-     - 0.57
-     - 1.26
-     - 0.77
-     - 0.38
+     - 0.63
+     - 1.37
+     - 0.84
+     - 0.42
    * - model against transistors, best-fit stage gain (%)
      - +/-0.5
-     - +0.067
-     - +0.053
-     - +0.063
-     - +0.075
+     - +0.083
+     - +0.080
+     - +0.062
+     - +0.072
    * - calibrated SNDR, model with logic, worse start (dB)
      - at least 64
      - 67.30
-     - 68.28
-     - 67.33
-     - 66.26
+     - 68.52
+     - 67.23
+     - 66.22
    * - calibrated SNDR below the oracle's, worst of three runs (dB)
      - at most 1
-     - 0.20
-     - -0.46
-     - 0.03
-     - 0.27
+     - 0.13
+     - -0.84
+     - -0.02
+     - 0.25
    * - sampler terminal voltage over vdd, over the stage ramp
      - at most 1
-     - 1.0251
+     - 1.0187
      - 1.0234
-     - 1.0226
-     - 1.0264
+     - 1.0183
+     - 1.0192
    * - comparator 1 offset with no mismatch (mV)
      - +/-3
-     - +2.5
      - +1.5
      - +1.5
-     - +0.5
+     - +1.5
+     - +1.5
    * - comparator 2 offset with no mismatch (mV)
      - +/-3
      - +1.5
@@ -335,31 +336,31 @@ analysis.
      - +/-3
      - +0.5
      - -0.5
-     - +0.5
+     - +1.5
      - +0.5
    * - comparator 4 offset with no mismatch (mV)
      - +/-3
-     - -0.5
+     - +0.5
      - +0.5
      - -0.5
-     - -0.5
+     - +0.5
    * - comparator 5 offset with no mismatch (mV)
      - +/-3
-     - -1.5
      - -0.5
-     - -1.5
      - -0.5
+     - -0.5
+     - +0.5
    * - comparator 6 offset with no mismatch (mV)
      - +/-3
-     - -2.5
      - -1.5
      - -1.5
-     - -0.5
+     - -1.5
+     - +0.5
    * - amplifier alone: settling error 10 ns after a full-residue step (mV)
      - at most 0.5
      -
-     - 0.075
-     - 0.048
+     - 0.052
+     - 0.028
      -
 
 Gain, nonlinearity and compression are taken against the residue that the
@@ -369,17 +370,39 @@ reads the residue on the DAC's bottom plates. The calibration needs it at
 1.5% or less (review case T9 gives the loop model).
 
 Every binding row holds with at least 10% margin but the noise at
-fast_hot, which has 4% (124.9 uV against 130 uV). The amplifier's output
-noise on the next stage's capacitors is 184 uV there (174 uV before the
+fast_hot, which has 4% (124.3 uV against 130 uV). The amplifier's output
+noise on the next stage's capacitors is 187 uV there (174 uV before the
 range redesign), because the longer degeneration and the three times wider
-tails add their own noise, and the sampled kT/C term is 83 uV. The 117 uV
+tails add their own noise, and the sampled kT/C term is 82 uV. The 117 uV
 that would keep 10% needs about 6% less amplifier noise or 6% more gain at
 fast_hot. The gain is centred for the range grid (Section 10), so that aim
 stands in signoff/pending.
 
-The sampler's largest terminal voltage is 1.0264 vdd at fast_hot, which is
-1.355 V against the 1.5 V maximum drain-source voltage that the header of
-the kit's LV MOS corner library (cornerMOSlv.lib) gives. The project row
+The sine reads 73.25 dB against 80.46 dB in the CI run at b1e147d, before
+the comparator, ladder and DAC were drawn. Every one of its 32 rebuilt
+conversions is within 0.52 LSB (12-bit) of the fitted sine, so no single
+decision or settling step stands out. The drawn DAC's top plate couples
+1.36 to 1.59 fF to the bottom plates of its own seven units (the centre
+units most) and 0.1 to 0.6 fF to those of the other side (extracted
+netlist), which moves the element weights against each other by up to
+about 0.08%, or 0.45 LSB at the stage's output. Fitting one weight per
+element to the same 32 conversions (the CI run's sine record, read again
+with the rebuild fit and six more terms) brings the error from 0.28 to
+0.09 LSB rms, or 83.2 dB, with element weights of -0.34 to +0.22 LSB:
+elements 3 and 4, whose plates couple most to their own top plate and
+least to the other, read heaviest, and element 1 lightest. Each unit's
+Metal5 frame couples to the top plates of its two neighbours in the row:
+the units of elements 3 and 4 sit between units of their own side, and
+those of element 1 between the centre dummy and a unit of the other side.
+In one row with dummies at the centre and the ends no order gives every
+element the same neighbours. The calibration corrects the amplifier's gain
+and cubic, not the DAC's elements, so this stands in signoff/pending as an
+open design item.
+
+The sampler's largest terminal voltage is 1.0234 vdd at slow_cold and
+1.0193 vdd at fast_hot, which is 1.345 V against the 1.5 V maximum
+drain-source voltage that the header of the kit's LV MOS corner library
+(cornerMOSlv.lib) gives. The project row
 holds it at vdd, and six recorded attempts leave it at 1.015 to 1.026
 (doc/attempts/sampler_stress.rst), so the row carries them as
 out_of_reach in signoff/lovresidue.toml.
@@ -397,19 +420,19 @@ because its cubic is fitted to 20 samples across every code.
 The held residue of the typical stage ramp against the amplified residue
 x - g D is shown below, drawn by ``python3 -m lovresidue.plots transfer``
 from the stage run folder (build/signoff/lovresidue/spec/stage/typ) of the
-CI run at b1e147d.
+CI run at 7d1b68a.
 
 .. image:: figures/stage_transfer.png
 
 The best-fit stage gain is given below for each view. The extracted figure
-is the stage ramp's, with the amplifier extracted and the other blocks as
-schematics. The model figure is the real-number model's on the same ramp's
+is the stage ramp's, with the drawn cells extracted and the sampler and
+clock generator as schematics. The model figure is the real-number model's on the same ramp's
 sampled inputs, decided codes and PN bits, with b0 to b3 and g from the
 stage bench's own transfer run at the corner (Section 7.2). No run of the
 whole stage with every block as its schematic was made for these figures,
 so that column is empty.
 
-.. list-table:: Best-fit stage gain by view (CI run at b1e147d)
+.. list-table:: Best-fit stage gain by view (CI run at 7d1b68a)
    :header-rows: 1
 
    * - Corner
@@ -419,24 +442,24 @@ so that column is empty.
      - Model against extracted (%, limit +/-0.5)
    * - typ
      -
-     - 1.9607
-     - 1.9620
-     - +0.067
+     - 1.9922
+     - 1.9939
+     - +0.083
    * - slow_cold
      -
-     - 1.9684
-     - 1.9694
-     - +0.053
+     - 1.9907
+     - 1.9923
+     - +0.080
    * - slow_hot
      -
-     - 1.9165
-     - 1.9177
-     - +0.063
+     - 1.9411
+     - 1.9424
+     - +0.062
    * - fast_hot
      -
-     - 1.9653
-     - 1.9667
-     - +0.075
+     - 2.0076
+     - 2.0091
+     - +0.072
 
 7. Calibration
 ==============
@@ -556,9 +579,9 @@ Section 6.
 -----------
 
 The calibrated figures per corner are given below. They come from the
-calibration bench of the clean-clone ``.ci/run`` at commit 0c08dbc, on the
-model with its parameters from that run's block runs (extracted amplifier,
-other blocks schematic) and the comparator offset pattern. Each
+calibration bench of the clean-clone ``.ci/run`` at commit 7d1b68a, on the
+model with its parameters from that run's block runs (drawn cells
+extracted, sampler schematic) and the comparator offset pattern. Each
 calibrating run takes 3.4e7 conversions of a sine at 19.0 MHz (31129 cycles
 in 2^16 conversions), and the SNDR is that of the last 2^16 outputs. The
 frozen figure holds alpha1 at 1/(b1 g) and alpha3 at zero. Within 1 dB of
@@ -566,7 +589,7 @@ the oracle is the first block, of those taken every 2^21 conversions, from
 which every later block lies within 1 dB of the oracle's SNDR over the same
 block.
 
-.. list-table:: Calibration on the model (CI run at b1e147d)
+.. list-table:: Calibration on the model (CI run at 7d1b68a)
    :header-rows: 1
 
    * - Figure
@@ -577,68 +600,69 @@ block.
      - fast_hot
    * - SNDR, -1 dBFS, +15% / -15% start (dB)
      - at least 64
-     - 67.39 / 67.30
-     - 68.28 / 68.28
-     - 67.33 / 67.33
-     - 66.27 / 66.26
+     - 67.35 / 67.30
+     - 68.52 / 68.52
+     - 67.27 / 67.23
+     - 66.34 / 66.22
    * - SNDR, 0.86 of full scale, +15% start (dB)
      -
      - 67.20
-     - 68.08
-     - 67.12
-     - 66.23
+     - 68.13
+     - 67.00
+     - 66.19
    * - oracle SNDR, -1 dBFS / 0.86 of full scale (dB)
      -
-     - 67.50 / 67.21
-     - 67.82 / 67.48
-     - 67.35 / 67.03
-     - 66.52 / 66.24
+     - 67.43 / 67.17
+     - 67.65 / 67.29
+     - 67.21 / 66.88
+     - 66.47 / 66.20
    * - worst shortfall of the three runs (dB)
      - at most 1
-     - 0.20
-     - -0.46
-     - 0.03
-     - 0.27
+     - 0.13
+     - -0.84
+     - -0.02
+     - 0.25
    * - SNDR frozen at the ideal gain (dB)
      - reported
-     - 56.52
-     - 50.06
-     - 54.13
-     - 59.71
+     - 55.15
+     - 49.06
+     - 52.90
+     - 57.94
    * - within 1 dB of the oracle, +15% / -15% / 0.86 (millions of
        conversions)
      -
-     - 23.1 / 23.1 / 21.0
-     - 21.0 / 21.0 / 12.6
+     - 27.3 / 27.3 / 12.6
+     - 10.5 / 18.9 / 12.6
      - 23.1 / 23.1 / 12.6
-     - 27.3 / 27.3 / 10.5
+     - 23.1 / 27.3 / 10.5
    * - alpha1 / alpha3 at the end, +15% start
      -
-     - 0.51081 / 0.00973
-     - 0.50595 / 0.02109
-     - 0.52172 / 0.01414
-     - 0.51043 / 0.00691
+     - 0.50225 / 0.01121
+     - 0.49969 / 0.02270
+     - 0.51460 / 0.01580
+     - 0.49934 / 0.00792
    * - model gain b1 g
      -
-     - 1.9579
-     - 1.9765
-     - 1.9168
-     - 1.9591
+     - 1.9911
+     - 2.0013
+     - 1.9433
+     - 2.0027
    * - model noise, .noise estimate (uV rms)
      -
-     - 106.4
-     - 86.4
-     - 107.9
-     - 124.9
+     - 106.3
+     - 86.9
+     - 108.2
+     - 124.3
 
 Every corner meets the specification's 64 dB from both starts, and
 slow_cold reaches the 68 dB stretch row. Every calibrated run ends within
-1 dB of the oracle. The amplifier's lower compression (0.38 to 1.26%
-against 0.99 to 1.38% before the range redesign) raises the frozen SNDR by
-1 to 10 dB and leaves less for the cubic to correct, so the calibrated
-figures are within 0.4 dB of the earlier run at 0c08dbc (67.76, 68.54,
-67.45 and 66.25 dB), where the noise and the model gain moved instead. The
-calibration comes within 1 dB of the oracle after 1.05e7 to 2.7e7
+1 dB of the oracle. The calibrated figures are within 0.25 dB of the CI run
+at b1e147d, before the comparator, ladder and DAC were drawn (67.30,
+68.28, 67.33 and 66.26 dB from the worse start), although the model gain
+rose by 1.3 to 2.2% (lighter top plates once each extracted transistor is
+one device, less the longer degeneration) and the compression by up to
+0.11 points. The
+calibration comes within 1 dB of the oracle after 1.05e7 to 2.73e7
 conversions, against the 1e7 aimed at, because the alpha3 estimate needs
 many windows (Section 7.4). The
 convergence at fast_hot is drawn below by ``python3 -m lovresidue.plots
@@ -838,9 +862,11 @@ conversion a decision. The search starts at the threshold, reaches out
 each side of the trip, and then halves that bracket to 1 mV, or to 16 mV
 beyond +/-64 mV, where every trip fails the 40 mV row by far. The 30
 fixed-seed mismatch samples at typical of the clean-clone ``.ci/run`` at
-commit b1e147d (schematic) gave the offsets below.
+commit 7d1b68a (drawn comparator and ladder extracted) gave the offsets
+below. Before they were drawn (b1e147d, schematic) the rows read -27.7 to
++28.4 mV.
 
-.. list-table:: Comparator offsets over 30 mismatch samples (typ, CI run at b1e147d)
+.. list-table:: Comparator offsets over 30 mismatch samples (typ, CI run at 7d1b68a)
    :header-rows: 1
 
    * - Comparator
@@ -849,41 +875,44 @@ commit b1e147d (schematic) gave the offsets below.
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - 1
-     - 2.57
-     - 6.75
-     - -17.7
-     - 22.8
+     - 3.40
+     - 7.81
+     - -20.0
+     - 26.8
    * - 2
-     - 0.33
-     - 9.36
-     - -27.7
-     - 28.4
+     - 3.77
+     - 6.95
+     - -17.1
+     - 24.6
    * - 3
-     - 0.00
-     - 9.00
-     - -27.0
-     - 27.0
+     - -0.07
+     - 7.07
+     - -21.3
+     - 21.1
    * - 4
-     - 0.47
-     - 8.00
-     - -23.5
-     - 24.5
+     - 0.63
+     - 7.57
+     - -22.1
+     - 23.4
    * - 5
-     - -2.97
-     - 8.07
-     - -27.2
-     - 21.2
+     - -0.37
+     - 8.32
+     - -25.3
+     - 24.6
    * - 6
-     - -3.00
-     - 6.50
-     - -22.5
-     - 16.5
+     - -1.10
+     - 7.94
+     - -24.9
+     - 22.7
 
-With no mismatch the six offsets read +2.5, +1.5, +0.5, -0.5, -1.5 and
--2.5 mV at typical and within 1.5 mV at slow_cold, slow_hot and fast_hot
-(rows comparator_nominal_1 to _6, Section 6). The error grows with the
-threshold and has the sign of the 0.57% that the comparator bench's 5 ohm
-reference resistors take from the ladder's span.
+With no mismatch the six offsets read +1.5, +1.5, +0.5, +0.5, -0.5 and
+-1.5 mV at typical and within 1.5 mV at slow_cold, slow_hot and fast_hot
+(rows comparator_nominal_1 to _6, Section 6), and within 2.5 mV over the
+range grid (Section 10.2). The outer thresholds read inward, with the sign
+of the 0.57% that the comparator bench's 5 ohm reference resistors take
+from the ladder's span, less the outward step that the other plates give
+the taps at phi2 (signoff/ladder.toml reads 1.16 to 1.91 mV of it at the
+outer thresholds).
 
 Each tap switch sits in a well tied to its own tap, the NMOS in an
 isolated p-well, so neither half carries body effect, and the NMOS is
@@ -894,7 +923,8 @@ switches turned the latch's common-mode kickback into -16.5 mV of offset
 with no mismatch. Now every plate is within 0.05 mV of its tap before clkc
 at slow_cold (scratch probe deck on the comparator bench). The wells and
 the wider switches spread the offsets more than before (comparator 2's
-sigma rose from 6.0 to 9.4 mV), still inside the 40 mV rows. The phi2
+sigma rose from 6.0 to 9.4 mV), still inside the 40 mV rows. The drawn
+latch's wider cross-coupled units bring the sigmas to 7.0 to 8.3 mV. The phi2
 buffer keeps a 4/8 um pin stage, because a heavier one slowed the phi2
 edges and delayed the residue's settled reference (doc/failures.rst 3.10).
 
@@ -903,8 +933,8 @@ edges and delayed the residue's settled reference (doc/failures.rst 3.10).
 
 The DAC, the amplifier and its load were run over 30 fixed-seed mismatch
 samples at typical with the transfer bench (``make mismatch``, the kit's
-mismatch models for MOS, rppd and cap_cmim, extracted amplifier, 14
-conversions). The results are given below.
+mismatch models for MOS, rppd and cap_cmim, drawn cells extracted, 14
+conversions, design of commit 7d1b68a). The results are given below.
 
 .. list-table:: DAC, amplifier and load over 30 mismatch samples (typ, make mismatch)
    :header-rows: 1
@@ -915,39 +945,44 @@ conversions). The results are given below.
      - Least
      - Greatest
    * - input-referred offset (mV)
-     - 0.02
-     - 2.10
-     - -3.02
-     - 4.16
+     - -0.94
+     - 4.98
+     - -9.98
+     - 9.54
    * - gain error against 2 (%)
-     - -1.98
+     - -0.47
      - 0.66
-     - -2.97
-     - -0.07
+     - -1.85
+     - 0.90
    * - deviation from the best-fit line at full residue (%)
-     - 0.151
-     - 0.016
-     - 0.123
-     - 0.175
+     - 0.181
+     - 0.023
+     - 0.152
+     - 0.234
    * - cubic compression at full residue (%)
-     - 0.56
+     - 0.65
      - 0.05
-     - 0.45
-     - 0.68
+     - 0.57
+     - 0.76
    * - amplifier supply current (mA)
-     - 1.993
-     - 0.036
-     - 1.920
-     - 2.070
+     - 1.994
+     - 0.044
+     - 1.885
+     - 2.074
 
-The bias current spreads by 1.78% (sigma over mean), inside the 3% that
+The bias current spreads by 2.19% (sigma over mean), inside the 3% that
 the range budget allows. The core devices (96 and 384 um2 at 4 um), the
 2 um mirrors and the tail unit XN3 (18 um2) set it, and the stretch row
 amp_supply_spread of studies/mismatch.toml prints it. No sample compresses
-more than 0.68%.
+more than 0.76%. On the design of b1e147d, with the amplifier extracted one
+device a finger, the same run gave an offset sigma of 2.10 mV and a
+current spread of 1.78%. A transistor whose fingers are joined takes one
+draw of the kit's per-device length and width mismatch, where the
+one-finger form took one a finger and the schematic one a unit, which is
+the likely cause of the wider offset; no run has isolated it.
 
 The calibrated SNDR over the same 30 seeds is given below (``make
-yield``, design of commit b1e147d). Each sample runs the calibration
+yield``, design of commit 7d1b68a). Each sample runs the calibration
 bench's block runs under its own mismatch, so the model takes that
 sample's comparator offsets from its own sub-ADC search, without the fixed
 40 mV offset pattern of the CI run, and calibrates from +15% and -15%
@@ -963,28 +998,29 @@ is the range configuration's worst compression.
      - Least (dB)
      - Mean - 3 sigma (dB)
    * - typ
-     - 67.32
-     - 0.17
-     - 66.81
-     - 66.81
+     - 67.23
+     - 0.25
+     - 66.65
+     - 66.49
    * - ss, wcs, 1.32 V, -40 C
-     - 68.20
-     - 0.21
-     - 67.70
-     - 67.58
+     - 68.14
+     - 0.32
+     - 67.38
+     - 67.20
 
 Mean - 3 sigma is at least 64 dB at both conditions, as the range budget
-requires.
+requires. On the design of b1e147d, before the comparator, ladder and DAC
+were drawn, the same run gave 66.81 and 67.58 dB.
 
 The kit's cap_cmim mismatch model scales a unit by 1 + 0.01 N / sqrt(A),
 where N is a standard normal draw and A the area in um2, so a 300 fF unit
 (14.075 um square, 198 um2) has a spread of 0.071% (one sigma).
 
 The range budget with these figures is given below, output-referred at the
-largest gain, 2 (1 + 0.0412 + 3 x 0.0066) = 2.122 (the range grid's
+largest gain, 2 (1 + 0.0531 + 3 x 0.0066) = 2.146 (the range grid's
 highest transfer gain, Section 10, plus three sigma of mismatch).
 
-.. list-table:: Range budget at G = 2.122
+.. list-table:: Range budget at G = 2.146
    :header-rows: 1
 
    * - Term
@@ -992,26 +1028,27 @@ highest transfer gain, Section 10, plus three sigma of mismatch).
      - Output
    * - quantization and PN element, Delta/2 each
      - 0.286
-     - 0.607
+     - 0.614
    * - comparator offset at the 40 mV limit
      - 0.080
-     - 0.170
+     - 0.172
    * - aperture skew, 50 ps at 19 MHz
      - 0.005
      - 0.011
-   * - amplifier offset, 3 sigma (6.3 mV)
-     - 0.013
-     - 0.027
+   * - amplifier offset, 3 sigma (15.0 mV)
+     - 0.030
+     - 0.064
    * - worst output
      -
-     - 0.815 (0.185 left)
+     - 0.861 (0.139 left)
 
 10. Operating range
 ===================
 
 The stage must meet its rows anywhere inside the specification's ranges.
-``make range`` runs the transfer bench (extracted amplifier) and the
-comparator bench (no mismatch) at every condition of the range grid
+``make range`` runs the transfer bench and the comparator bench (no
+mismatch), with the drawn cells extracted, at every condition of the range
+grid
 (devices ss, tt, ff; passives wcs, bcs; 1.08 and 1.32 V; -40 and 85 C),
 then the calibration bench at the condition of most compression.
 signoff/range.toml holds the grid's highest gain, lowest gain and most
@@ -1036,7 +1073,8 @@ and keeps its headroom at the hot end.
 The stack is tightest where the bias current is highest against the lowest
 supply, at fast devices, fast passives, 85 C and 1.08 V. Its operating
 point at full residue on the falling side is given below (DC operating
-point of the schematic amplifier with the residue applied to its inputs).
+point of the schematic amplifier with the residue applied to its inputs,
+design of b1e147d).
 
 .. list-table:: Headroom at ff, fast passives, 1.08 V, 85 C, full residue
    :header-rows: 1
@@ -1057,16 +1095,19 @@ point of the schematic amplifier with the residue applied to its inputs).
 The falling-side pair keeps 70 mV above its Vdsat. The tails sit at their
 Vdsat at rest (0.145 V against 0.153 V) and below it on the side whose
 source falls, so the tails act partly as resistors at this condition only.
-The compression there is 1.13% (extracted, Section 10.2).
+The compression there is 1.16% (extracted, Section 10.2). The
+degeneration was 1.085 um at b1e147d, against 1.16 um now, and the table
+was not worked again.
 
 10.2 Range grid
 ---------------
 
-The figures of ``make range`` on the design of commit b1e147d (transfer
-bench with the extracted amplifier, comparator bench on the schematic
-without mismatch, calibration bench at the condition of most compression)
-are given below. The two tables are written by lovresidue/range_table.py
-into build/range/range.rst and copied here.
+The figures of ``make range`` on the design of commit 7d1b68a (transfer
+bench with the drawn DAC, amplifier and ladder extracted, comparator bench
+with the drawn comparator and ladder extracted and without mismatch,
+calibration bench at the condition of most compression) are given below.
+The two tables are written by lovresidue/range_table.py into
+build/range/range.rst and copied here.
 
 .. list-table:: Transfer and nominal comparator figures over the range grid
    :header-rows: 1
@@ -1083,9 +1124,9 @@ into build/range/range.rst and copied here.
      - Offset 6 (mV)
      - Largest offset magnitude (mV)
    * - ss_wcs 1.08 V -40 C
-     - -1.61
-     - 1.26
-     - 1.341
+     - -0.54
+     - 1.37
+     - 1.342
      - +1.5
      - +0.5
      - -0.5
@@ -1094,258 +1135,258 @@ into build/range/range.rst and copied here.
      - -1.5
      - 1.5
    * - ss_wcs 1.08 V 85 C
-     - -4.23
-     - 0.77
-     - 1.727
+     - -3.04
+     - 0.84
+     - 1.729
      - +1.5
      - +1.5
-     - +0.5
+     - +1.5
      - -0.5
-     - -1.5
+     - -0.5
      - -1.5
      - 1.5
    * - ss_wcs 1.32 V -40 C
-     - +2.23
-     - 1.29
-     - 1.401
+     - +3.35
+     - 1.37
+     - 1.403
      - +1.5
      - +1.5
      - +0.5
+     - +0.5
      - -0.5
-     - -1.5
      - -1.5
      - 1.5
    * - ss_wcs 1.32 V 85 C
-     - +0.04
-     - 0.72
-     - 1.798
+     - +1.29
+     - 0.78
+     - 1.801
      - +1.5
      - +0.5
      - +0.5
+     - +0.5
      - -0.5
      - -0.5
-     - -1.5
      - 1.5
    * - ss_bcs 1.08 V -40 C
-     - -2.17
-     - 0.85
-     - 2.001
+     - -0.46
+     - 0.95
+     - 2.002
      - +1.5
      - +0.5
      - -0.5
      - +0.5
      - -0.5
-     - -1.5
+     - -0.5
      - 1.5
    * - ss_bcs 1.08 V 85 C
-     - -6.25
-     - 1.25
-     - 2.562
+     - -4.45
+     - 1.26
+     - 2.564
      - +1.5
      - +1.5
      - +0.5
      - -0.5
-     - -1.5
+     - -0.5
      - -1.5
      - 1.5
    * - ss_bcs 1.32 V -40 C
-     - +0.37
-     - 0.66
-     - 2.093
+     - +2.22
+     - 0.74
+     - 2.094
      - +1.5
      - +0.5
      - +0.5
+     - +0.5
      - -0.5
      - -0.5
-     - -1.5
      - 1.5
    * - ss_bcs 1.32 V 85 C
-     - -2.80
-     - 0.36
-     - 2.671
+     - -0.88
+     - 0.41
+     - 2.674
      - +1.5
      - +0.5
      - +0.5
+     - +0.5
+     - +0.5
      - -0.5
-     - -0.5
-     - -1.5
      - 1.5
    * - tt_wcs 1.08 V -40 C
-     - -1.92
-     - 1.03
-     - 1.442
+     - -0.80
+     - 1.13
+     - 1.443
      - +1.5
      - +1.5
      - +0.5
      - -0.5
-     - -1.5
+     - -0.5
      - -1.5
      - 1.5
    * - tt_wcs 1.08 V 85 C
-     - -4.35
-     - 0.70
-     - 1.839
+     - -3.09
+     - 0.75
+     - 1.842
+     - +2.5
      - +1.5
      - +1.5
-     - +0.5
+     - -0.5
      - -0.5
      - -1.5
-     - -1.5
-     - 1.5
+     - 2.5
    * - tt_wcs 1.32 V -40 C
-     - +2.16
-     - 1.07
-     - 1.504
+     - +3.32
+     - 1.15
+     - 1.506
+     - +1.5
      - +1.5
      - +0.5
      - +0.5
      - -0.5
      - -0.5
-     - -1.5
      - 1.5
    * - tt_wcs 1.32 V 85 C
-     - +0.24
-     - 0.65
-     - 1.913
+     - +1.54
+     - 0.71
+     - 1.917
      - +1.5
      - +0.5
      - +0.5
+     - +0.5
+     - +0.5
      - -0.5
-     - -0.5
-     - -1.5
      - 1.5
    * - tt_bcs 1.08 V -40 C
-     - -3.15
-     - 0.73
-     - 2.127
+     - -1.39
+     - 0.82
+     - 2.128
      - +1.5
      - +1.5
      - +0.5
      - -0.5
-     - -1.5
-     - -1.5
+     - -0.5
+     - -0.5
      - 1.5
    * - tt_bcs 1.08 V 85 C
-     - -6.98
-     - 1.00
-     - 2.699
+     - -5.11
+     - 1.03
+     - 2.702
+     - +1.5
      - +1.5
      - +1.5
      - +0.5
      - -0.5
-     - -1.5
-     - -1.5
+     - -0.5
      - 1.5
    * - tt_bcs 1.32 V -40 C
-     - -0.24
-     - 0.57
-     - 2.221
+     - +1.64
+     - 0.64
+     - 2.222
      - +1.5
      - +0.5
      - +0.5
+     - +0.5
+     - +0.5
      - -0.5
-     - -0.5
-     - -1.5
      - 1.5
    * - tt_bcs 1.32 V 85 C
-     - -3.12
-     - 0.32
-     - 2.811
+     - -1.15
+     - 0.36
+     - 2.814
+     - +1.5
+     - +0.5
      - +0.5
      - +0.5
      - +0.5
      - -0.5
-     - -0.5
-     - -0.5
-     - 0.5
+     - 1.5
    * - ff_wcs 1.08 V -40 C
-     - +0.05
-     - 0.98
-     - 1.546
+     - +1.24
+     - 1.06
+     - 1.548
+     - +2.5
      - +1.5
      - +1.5
-     - +0.5
+     - -0.5
      - -0.5
      - -1.5
-     - -1.5
-     - 1.5
+     - 2.5
    * - ff_wcs 1.08 V 85 C
-     - -2.66
-     - 0.69
-     - 1.954
+     - -1.32
+     - 0.73
+     - 1.957
+     - +2.5
      - +1.5
      - +1.5
      - +0.5
      - -0.5
-     - -1.5
-     - -1.5
-     - 1.5
+     - -0.5
+     - 2.5
    * - ff_wcs 1.32 V -40 C
-     - +4.12
-     - 1.00
-     - 1.608
+     - +5.31
+     - 1.11
+     - 1.611
+     - +1.5
      - +1.5
      - +0.5
      - +0.5
      - -0.5
      - -0.5
-     - -1.5
      - 1.5
    * - ff_wcs 1.32 V 85 C
-     - +1.97
-     - 0.65
-     - 2.028
+     - +3.31
+     - 0.71
+     - 2.033
+     - +1.5
      - +0.5
-     - +2.5
+     - +0.5
+     - +0.5
      - +0.5
      - -0.5
-     - -8.5
-     - -0.5
-     - 8.5
+     - 1.5
    * - ff_bcs 1.08 V -40 C
-     - -1.87
-     - 0.70
-     - 2.257
+     - -0.01
+     - 0.78
+     - 2.259
      - +1.5
      - +1.5
-     - +0.5
+     - +1.5
      - -0.5
-     - -1.5
-     - -1.5
+     - -0.5
+     - -0.5
      - 1.5
    * - ff_bcs 1.08 V 85 C
-     - -5.98
-     - 1.13
-     - 2.840
+     - -4.01
+     - 1.16
+     - 2.843
      - +1.5
      - +1.5
      - +0.5
+     - +0.5
      - -0.5
-     - -1.5
-     - -1.5
+     - -0.5
      - 1.5
    * - ff_bcs 1.32 V -40 C
-     - +1.31
-     - 0.53
-     - 2.350
+     - +3.27
+     - 0.60
+     - 2.352
      - +1.5
      - +0.5
      - +0.5
+     - +0.5
+     - +0.5
      - -0.5
-     - -0.5
-     - -1.5
      - 1.5
    * - ff_bcs 1.32 V 85 C
-     - -1.71
-     - 0.38
-     - 2.951
+     - +0.34
+     - 0.42
+     - 2.956
+     - +1.5
      - +0.5
      - +0.5
      - +0.5
-     - -0.5
-     - -0.5
-     - -0.5
-     - 0.5
+     - +0.5
+     - +0.5
+     - 1.5
 
 .. list-table:: Extremes of the range grid against their budgets
    :header-rows: 1
@@ -1357,12 +1398,12 @@ into build/range/range.rst and copied here.
      - Verdict
    * - highest gain error
      - ff_wcs 1.32 V -40 C
-     - +4.12 %
+     - +5.31 %
      - +9 %
      - PASS
    * - lowest gain error
      - tt_bcs 1.08 V 85 C
-     - -6.98 %
+     - -5.11 %
      - -9 %
      - PASS
    * - gain span over supply
@@ -1372,35 +1413,37 @@ into build/range/range.rst and copied here.
      - FAIL
    * - gain span over temperature
      - ff_bcs 1.08 V
-     - -4.12 points
+     - -4.00 points
      - 4 points
      - FAIL
    * - most compression
      - ss_wcs 1.32 V -40 C
-     - 1.29 %
+     - 1.37 %
      - 1.5 %
      - PASS
    * - worst comparator offset
-     - ff_wcs 1.32 V 85 C
-     - 8.5 mV
+     - tt_wcs 1.08 V 85 C
+     - 2.5 mV
      - 3 mV
-     - FAIL
+     - PASS
    * - calibrated SNDR, worse start
      - ss_wcs 1.32 V -40 C
-     - 68.24 dB
+     - 68.42 dB
      - 64 dB
      - PASS
 
-The gain stays within -6.98 to +4.12% and the compression within 1.29%
+The gain stays within -5.11 to +5.31% and the compression within 1.37%
 over the whole grid, and the calibrated SNDR at the most compression is
-68.24 dB from the worse start (68.26 dB from the other). The supply and
-temperature terms of the gain, 4.63 and 4.12 points, miss the range
-budget's 2 and 4 points and stand in signoff/pending with their attempts
-(doc/attempts/range_gain.rst). Every nominal comparator offset is within
-2.5 mV but one: at ff, wcs, 1.32 V, 85 C one conversion of comparator 5's
-search (at -8 mV) left comparators 2 to 5 all within 1.1 mV of zero, as a
-failed operating point does, and the search took its sign, so comparator
-5 reads -8.5 mV there. That run stands in signoff/pending.
+68.42 dB from the worse start (68.49 dB from the other). Every nominal
+comparator offset is within 2.5 mV. The supply and temperature terms of
+the gain, 4.63 and 4.00 points, miss the range budget's 2 and 4 points
+(the temperature term by 0.001) and stand in signoff/pending with their
+attempts (doc/attempts/range_gain.rst). Before the comparator, ladder and
+DAC were drawn (commit b1e147d, the amplifier extracted with one device a
+finger, doc/failures.rst 5.22) the same grid gave -6.98 to +4.12%, 1.29%,
+68.24 dB, 4.63 and 4.12 points, and one conversion of comparator 5's search
+at ff, wcs, 1.32 V, 85 C that ended in a failed operating point (-8.5 mV),
+which did not recur at 7d1b68a.
 
 11. Layout, power and area
 ==========================
@@ -1524,6 +1567,17 @@ the latch, D a dummy.
    * - area
      - 1954 um2 (bounding box), 192 fF of extracted wiring
 
+The comparator's own row holds its regeneration, clkc to a vdd/2 output
+difference 1 mV either side of its trip point, within 0.82 ns: the DAC may
+start up to 2.5 ns after phi2 within the settling budget, the clock generator's
+clkc follows phi2 by up to 1.4 ns and the element driver takes 0.28 ns.
+The drawn cell takes 0.45, 0.75, 0.72 and 0.37 ns at typ, slow_cold,
+slow_hot and fast_hot (CI run at 7d1b68a). In the stage netlist of that
+run, with six drawn comparators on clkc, clkc follows phi2 by 1.13 ns at
+slow_cold and 1.31 ns at slow_hot (second conversion, vdd/2 crossings, a
+two-conversion run of the stage bench's deck), inside the 1.4 ns that the
+limit assumes.
+
 The command's LVS does not read the kit's isolbox in a schematic, so the
 comparator's LVS item stands in signoff/pending with a reason that starts
 with 'tool:'. ``make netlists`` stands in for it: signoff's Magic and
@@ -1614,7 +1668,7 @@ schematic estimated 40 fF per plate to ground.
 The calibration logic goes through the kit's stock OpenROAD flow
 (flow/run.sh) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries, a 25 ns clock and a 5% derate on late and early paths. Its
-results in the CI run at b1e147d (the same as at 0c08dbc, because the logic
+results in the CI run at 7d1b68a (the same as at 0c08dbc, because the logic
 did not change) are listed below. The worst setup path, at
 the slow corner, runs at a window's end from a segment's code count through
 the counted-segment sum, its power-of-two exponent and the step's shifter
@@ -1623,7 +1677,7 @@ path, at the fast corner, is a bare flip-flop to flip-flop shift of the
 corrector's coarse level between its first two pipeline registers, with
 0.10 ns to spare.
 
-.. list-table:: Calibration logic after routing (flow bench, CI run at b1e147d)
+.. list-table:: Calibration logic after routing (flow bench, CI run at 7d1b68a)
    :header-rows: 1
 
    * - Figure
@@ -1645,9 +1699,12 @@ The logic is twice the size of the first cut (156430 um2, 5595 cells),
 because each sub-ADC code keeps its own cubic sum, window count and code
 count for the per-segment rule of Section 7.1 (doc/failures.rst 7.7).
 
-The analog stage draws 2.90 mW at typical (Section 6), 3.04 mW before the
-range redesign. The logic's power
-was not estimated.
+The analog stage draws 2.86 mW at typical (Section 6), 2.90 mW before the
+comparator, ladder and DAC were drawn and 3.04 mW before the range
+redesign. The logic's power was not estimated. The drawn cells' areas are
+1954 um2 for one comparator (six in the sub-ADC), 24759 um2 for the
+ladders, 38973 um2 for the DAC and 11103 um2 for the amplifier, about
+86600 um2 of analog cells beside the logic's 302551 um2 core.
 
 12. Verification
 ================
@@ -1689,7 +1746,21 @@ below.
        three corners
    * - amp (signoff/resamp.toml)
      - the extracted amplifier alone, fed from seven 300 fF units per side
-       through the DAC's own drivers, slow corners
+       through the DAC's own drivers and the drawn DAC's top-plate wiring,
+       slow corners
+   * - regeneration (signoff/comparator.toml)
+     - the extracted comparator alone on comparator 3's taps, its trip
+       point found by bisection to 0.04 mV, then clkc to a vdd/2 output
+       difference at 1 mV either side of it, every corner
+   * - taps (signoff/ladder.toml)
+     - the extracted ladders under the six comparators (schematic), one
+       conversion with the input on each comparator's threshold, that
+       comparator's tap pair at clkc against the settled ladder, every
+       corner
+   * - element (signoff/cdac.toml)
+     - the extracted DAC with the sampler, amplifier and next stage, one
+       element stepped through the full reference both ways, its plate
+       3 ns into phi2 against its settled value, every corner
    * - calibration
      - the model's block runs at the corner (transfer over 10 conversions,
        sub-ADC search to 4 mV, noise), then the model with lovresidue_cal in
@@ -1712,7 +1783,7 @@ below.
 
 The benches' source impedances, references, edges and next-stage load are
 those of Section 3. The planted faults and what caught them in the CI run
-at b1e147d are listed below.
+at 7d1b68a are listed below.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1725,13 +1796,19 @@ at b1e147d are listed below.
      - +150.5 mV at typical (138 to 150.5 mV at the four corners)
    * - ladder taps 1 and 3 exchanged, seen by the model
      - range_sndr_calibrated (signoff/range.toml)
-     - 45.9 dB at the range configuration's worst compression
+     - 44.9 dB at the range configuration's worst compression
    * - bias start-up removed from the schematic and the layout
      - startup
-     - current_ratio of 4.2e-7 at slow_cold
-   * - one input-pair unit of the layout wired to the other side
+     - current_ratio of 4.5e-7 at slow_cold
+   * - one input-pair unit of the amplifier's layout wired to the other
+       side
      - lvs (signoff/resamp.toml)
-     - no match
+     - no match (12 NMOS in the layout against 11)
+   * - one input-pair unit of the comparator's layout wired to the other
+       side
+     - the extraction match of ``make netlists`` (signoff/comparator.toml,
+       in place of its LVS)
+     - no match, make netlists exits with 2
    * - alpha1 stepped with the gain error instead of against it
      - logic_bench
      - 4 failed checks in the first run of cases
@@ -1741,8 +1818,8 @@ at b1e147d are listed below.
 
 The ladder fault reran the comparator at the four corners without mismatch
 in place of the 30 samples, and its model entry reran the calibration at
-one corner in place of four, so the faults took 72 s against 941 s at
-0c08dbc.
+one corner in place of four, so the stage's faults took 146 s and the
+model entry 178 s, against 941 s for both at 0c08dbc.
 
 The runs outside CI are ``make lengths`` (the shortened benches against
 their longer forms, README Section 4), ``make range`` (Section 10),

@@ -468,7 +468,10 @@ schematic block runs at the corner named.
    layout/extract.py joins the fingers that share all four nets and length
    (widths, ng, junction areas and perimeters summed on their own
    terminals) and keeps every extracted capacitor, and the configurations
-   name that netlist as each drawn cell's extracted view.
+   name that netlist as each drawn cell's extracted view. A joined device
+   takes one draw of the kit's per-device length and width mismatch, so
+   ``make mismatch`` reads the amplifier's offset sigma at 4.98 mV against
+   2.10 mV in the one-finger form (datasheet Section 9).
 
 6. Sampler
 ==========

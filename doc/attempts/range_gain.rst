@@ -11,9 +11,14 @@ The range budget holds the stage gain within +/-9% over the range grid
 which at most 2 points may come from the supply (1.08 to 1.32 V at the same
 process, passives and temperature) and at most 4 points from temperature
 (-40 to 85 C at the same process, passives and supply). The whole range is
-met (-6.98 to +4.12%, ``make range`` on the extracted amplifier). The
-supply term is 4.63 points and the temperature term 4.12 points. The
-figures of Sections 2 and 3 come from two sources, named on each line:
+met. At b1e147d (``make range``, the amplifier extracted with one device a
+finger) the gain spanned -6.98 to +4.12%, the supply term was 4.63 points
+and the temperature term 4.12 points. At 7d1b68a, with the comparator,
+ladder and DAC drawn, every drawn cell extracted with its fingers joined
+and the degeneration at 1.16 um, it spans -5.11 to +5.31%, the supply term
+is 4.63 points and the temperature term 4.001 points (``make range``). The
+attempts below were made before 7d1b68a. Their figures come from two
+sources, named on each line:
 
 - the transfer bench on the schematic, ``signoff sim studies/grid.toml
   transfer --schematic`` over the grid, on scratch copies of the netlist;
