@@ -1483,7 +1483,8 @@ capacitance only, with each transistor's fingers joined into one device of
 the kit's multi-finger form (``make netlists``, layout/extract.py). The
 kit's MOS model reads up to a third more gate capacitance from the same
 gate written as one-finger devices, which moved the stage gain by about 5
-points and tripled the simulation time (doc/failures.rst 5.22). Every
+points, more than doubled the stage bench's time and tripled the transfer
+deck's (doc/failures.rst 5.22). Every
 extracted capacitor is kept, and each configuration names that netlist as
 the cell's extracted view, which the command checks against the schematic
 and against its own extraction's capacitance.
