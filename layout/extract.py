@@ -54,9 +54,10 @@ def is_well(line):
 
 def split_schematic(text):
     """The schematic without its isolbox lines, and those lines (none for most cells)."""
-    lines = text.splitlines(keepends=True)
-    wells = [line for line in lines if is_well(line)]
-    return "".join(line for line in lines if not is_well(line)), wells
+    kept, wells = [], []
+    for line in text.splitlines(keepends=True):
+        (wells if is_well(line) else kept).append(line)
+    return "".join(kept), wells
 
 
 # ------------------------------------------------------------------
@@ -102,9 +103,10 @@ def simulation_netlist(netlist, wells, cell):
     ends = re.search(r"^\.ends\b.*$", netlist, flags=re.MULTILINE | re.IGNORECASE)
     if not netlist.lstrip().startswith("*") or ends is None or f".subckt {cell} " not in netlist:
         raise SystemExit(f"extract.py: the extracted netlist of {cell} is not a subcircuit")
-    body = netlist[:ends.start()].splitlines(keepends=True)
-    devices = [line for line in body if len(line.split()) > 5 and line.split()[5] in MOS]
-    rest = [line for line in body if line not in devices]
+    devices, rest = [], []
+    for line in netlist[:ends.start()].splitlines(keepends=True):
+        words = line.split()
+        (devices if len(words) > 5 and words[5] in MOS else rest).append(line)
     header = f"* {cell}, extracted by Magic, fingers joined (layout/extract.py)\n"
     lines = [header] + rest + ["* transistors, fingers joined\n"] + join_fingers(devices)
     if wells:

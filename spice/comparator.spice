@@ -85,8 +85,9 @@ Xmt  tail   clkc   vss  vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2p ad=1.9p ps=
 
 * input pair
 * 1 um2 each, 5.5 mV sigma for the pair; a larger gate kicks the plates harder at clkc
-* Each half is two 1u units drawn A B B A about the tail, so a and b are separate
-* instances with their own mismatch draws.
+* Each half is two 1u units drawn A B B A about the tail, as separate instances
+* with their own mismatch draws in the schematic. The extracted view joins a and b
+* into one device with one draw (layout/extract.py).
 Xm1a xa     topp   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xm1b xa     topp   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xm2a xb     topn   tail vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
