@@ -340,6 +340,22 @@ schematic block runs at the corner named.
    read the next stage's early-edge kick as 0.61 mV of error. It reads the
    settled value 1 ns before phi2 falls.
 
+4.9 Sub-ADC search without its load cell
+   Once the DAC was extracted, no listed cell brought the kit's inverter
+   into the command benches' netlist, and the calibration bench's sub-ADC
+   search, which loads each comparator output with one, stopped with
+   "unknown subckt" in make range. The calibration benches of
+   stage.shared.toml and studies/yield.toml list sg13g2_inv_1.
+
+4.10 Layout fault's build refused by the extraction
+   With the netlists built inside make layout, the amplifier's layout fault
+   failed its build, because the extraction match refused the patched
+   layout before LVS saw it, and the command counts a failed build as no
+   catch. make layout builds the GDS only and make netlists extracts, so
+   that fault is caught by LVS again, the start-up fault rebuilds with
+   make netlists, and the comparator's fault is a command fault on make
+   netlists.
+
 5. Layout
 =========
 
