@@ -264,7 +264,11 @@ A second clean-clone run at ea6293b, which changes only documents, the
 pending list, a plot label and the yield study after 7d1b68a, gave the same
 figures in every configuration in 1826 s (30.4 minutes) with 144.3
 minutes of user and 2.0 of system CPU, on a machine that was running
-nothing else. The commits after ea6293b change only documents.
+nothing else. A third clean-clone run at 3107a08, whose extract.py
+splits its inputs in one pass (the netlists are byte-identical), passed
+with the same figures in every configuration in 1886 s (31.4 minutes)
+with 151.1 minutes of user and 2.0 of system CPU. The commits after
+3107a08 change only documents.
 
 The clean-clone run at b1e147d, before the comparator, ladder and DAC were
 drawn, took 1514 s (25.2 minutes) with 125.8 minutes of user and 1.4 of
