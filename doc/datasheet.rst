@@ -136,6 +136,9 @@ passives), slow_hot (ss, 1.08 V, 85 C, slow passives) and fast_hot (ff,
    * - load
      - next stage: 64 um / 160 um transmission gate and 1.2 pF cap_cmim per
        side, sampling on its bottom plates
+   * - power-up
+     - clk held low while vdd comes up, and until the start-up row's read
+       time (Section 6)
 
 4. Timing
 =========
@@ -377,6 +380,12 @@ tails add their own noise, and the sampled kT/C term is 82 uV. The 117 uV
 that would keep 10% needs about 6% less amplifier noise or 6% more gain at
 fast_hot. The gain is centred for the range grid (Section 10), so that aim
 stands in signoff/pending.
+
+The start-up row is read on the amplifier and its bias alone, with no
+clock, 2.9 us after the start of a 100 ns supply ramp and about 2 us after
+the end of a 10 us ramp. With clk running while vdd comes up, the
+top-plate switches hold vcma above the start-up's sense level and the bias
+starts late. At slow_hot it fails the start-up row at that read time.
 
 The sine reads 73.25 dB against 80.46 dB in the CI run at b1e147d, before
 the comparator, ladder and DAC were drawn. Every one of its 32 rebuilt

@@ -484,6 +484,12 @@ so.
      - The datasheet's headroom table names its condition (ff, fast
        passives, 1.08 V, 85 C).
      - datasheet Section 10
+   * - W9
+     - With clk running while vdd comes up, the top-plate switches hold
+       vcma above XS2's threshold and the bias starts late at slow_hot.
+     - serious
+     - The power-up sequence holds clk low.
+     - datasheet Sections 3 and 6, no bench
 
 The loop gain per window, the fraction of a small coefficient error that
 one accepted window removes, is given below for the logic bench's model. It

@@ -105,7 +105,9 @@ schematic block runs at the corner named.
    threshold, so su stayed up and XS3 injected 0.7 uA into the running core
    at 1.32 V. The bias current then rose 31% from 1.08 to 1.32 V at ss,
    wcs, -40 C. XS2 now senses vcma, which is above 0.5 V whenever the core
-   runs and at 0 V when it does not.
+   runs. vcma is at 0 V when the core does not run only while the clock is
+   stopped. A running clock holds it up through the top-plate switches, so
+   clk is held low during power-up (datasheet Section 3).
 
 1.16 All-rppd bias resistor
    With RB all rppd the core is a true constant-gm bias and the gain moved
